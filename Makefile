@@ -1,0 +1,36 @@
+# regtap build and run
+
+SHELL := /bin/bash
+BUILD := build
+CONFIG := signoff/regtap.toml
+CORNER ?= typical
+PYTHON ?= python3
+
+RTL := rtl/regtap_ctrl.sv
+COSIM := $(BUILD)/rtl/regtap_cosim.vvp
+
+.PHONY: all rtl channel test signoff clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+# compile the logic for d_cosim
+$(COSIM): sim/regtap_cosim.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ sim/regtap_cosim.sv $(RTL)
+
+# run the whole channel at one corner
+channel: rtl
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# run the project's own tests
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# run every check of the configuration
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

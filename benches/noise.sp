@@ -1,0 +1,21 @@
+regtap output noise at code 528
+.param vdd=3.3 vddl=1.2 code=528 trim=32
+
+* supplies and bench reference
+vvdd vdd 0 {vdd}
+vref vref 0 1.2 ac 1
+rref vref vref_in 10
+
+.include analog.inc
+
+.control
+op
+
+* noise at VOUT, integrated from 10 Hz to 100 kHz
+noise v(vout) vref dec 20 10 100k
+setplot noise2
+let vout_noise_uv = onoise_total * 1e6
+print vout_noise_uv
+.endc
+
+.end

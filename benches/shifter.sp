@@ -1,0 +1,61 @@
+* level shifter delay and flip test
+
+.param vdd=3.3 vddl=1.2
+.include ../spice/level_shifter.spice
+
+* feed the supplies
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 10
+vlog vddl_src 0 {vddl}
+rlog vddl_src vddl 10
+
+* toggle the inputs at 1 MHz, one inverted
+vin0 in0_src 0 pulse(0 {vddl} 1u 5n 5n 495n 1u)
+rin0 in0_src in0 1k
+vin1 in1_src 0 pulse({vddl} 0 1u 5n 5n 495n 1u)
+rin1 in1_src in1 1k
+
+* assert the clamp for the last microsecond
+vclamp clamp_src 0 pwl(0 0 4u 0 4.005u {vdd})
+rclamp clamp_src clamp 1k
+
+xls0 vdd vddl 0 in0 clamp out0 outb0 level_shifter
+xls1 vdd vddl 0 in1 clamp out1 outb1 level_shifter
+
+* load each output with a tap switch gate and its wiring, estimated 20 fF
+xload0 0 out0 0 0 sg13_hv_nmos w=8u l=0.45u
+xloadb0 0 outb0 0 0 sg13_hv_nmos w=8u l=0.45u
+xload1 0 out1 0 0 sg13_hv_nmos w=8u l=0.45u
+xloadb1 0 outb1 0 0 sg13_hv_nmos w=8u l=0.45u
+cw0 out0 0 20f
+cwb0 outb0 0 20f
+cw1 out1 0 20f
+cwb1 outb1 0 20f
+
+.tran 1n 5u
+
+* measure the delays in the second cycle
+.meas tran rise0 trig v(in0) val={vddl/2} td=1.9u rise=1 targ v(out0) val={vdd/2} td=1.9u rise=1
+.meas tran fall0 trig v(in0) val={vddl/2} td=1.9u fall=1 targ v(out0) val={vdd/2} td=1.9u fall=1
+.meas tran rise1 trig v(in1) val={vddl/2} td=1.9u rise=1 targ v(out1) val={vdd/2} td=1.9u rise=1
+.meas tran fall1 trig v(in1) val={vddl/2} td=1.9u fall=1 targ v(out1) val={vdd/2} td=1.9u fall=1
+.meas tran delay_ns param='1e9*max(max(rise0, fall0), max(rise1, fall1))'
+
+* check the levels at the end of each half period and under clamp
+.meas tran high0 find v(out0) at=3.45u
+.meas tran low0 find v(out0) at=3.95u
+.meas tran high1 find v(out1) at=3.95u
+.meas tran low1 find v(out1) at=3.45u
+.meas tran lowb0 find v(outb0) at=3.45u
+.meas tran lowb1 find v(outb1) at=3.95u
+.meas tran clamp0 find v(out0) at=4.4u
+.meas tran clamp1 find v(out1) at=4.9u
+.meas tran clampb0 find v(outb0) at=4.4u
+.meas tran flips param='(min(high0, high1) > 0.9*vdd) * (max(max(low0, low1), max(lowb0, lowb1)) < 0.1*vdd)'
+.meas tran clamp_ok param='(max(clamp0, clamp1) < 0.1*vdd) * (clampb0 > 0.9*vdd)'
+
+* average the static current of both with the inputs steady
+.meas tran static_avg avg i(vsup) from=3.2u to=3.45u
+.meas tran static_na param='-1e9*static_avg'
+
+.end

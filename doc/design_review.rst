@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second review of the
+plan followed. Each failing case found is listed here with its severity, the
+fix and the test or run that covers it. A case marked open is still listed in
+``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The first SAR strobe came 9 us after power-up, while VOUT was still
+       slewing at slow_cold, so a sample needing downward trim ended 2.6 LSB off.
+     - high
+     - The logic waits 16 cycles after reset release. The buffer slews at
+       1 V/us or more at every corner. Done.
+     - calibration bench at slow_cold with 8 samples; ``settle.slew_v_per_us``
+   * - R2
+     - The trim step Iunit/gm1 moved 1.7x to 2.9x over corners, and at slow_cold
+       the range fell below the offsets to be trimmed.
+     - medium
+     - Range of +/-24 mV or more and a step of 1.5 mV or less at VOUT at every
+       corner, with the unit current taken from a source that tracks gm1. Done
+       in the trim DAC; the printed trim sweep is open.
+     - trim step and range from the trim DAC block runs; a trim sweep in the
+       calibration bench is open
+   * - R3
+     - Calibration counted cycles from EN alone, so a late or slow VDD left a
+       trim code read from a dead comparator, with ready asserted.
+     - high
+     - The supply monitor gives SUPOK, and the logic is reset while EN or
+       SUPOK is low and released through two flops. Done.
+     - ``tests/test_cosim.py`` checks the release timing; the power-sequencing
+       target and a logic bench case with supply_ok falling are open
+   * - R4
+     - With VDD up and VDDL absent the level shifters start at random and two
+       taps can be joined, drawing about 1.4 mA from VREF.
+     - medium
+     - The supply monitor drives CLAMP while VDDL is low, and CLAMP forces every
+       level-shifter output low. Done.
+     - ``benches/monitor.sp``; the power-sequencing target is open
+   * - R5
+     - Leakage of the 31 off FL switches moves boundary 1 by about 0.08 LSB at
+       fast_hot, and a model without leakage would miss it.
+     - medium
+     - Budget of 0.10 LSB for leakage at boundary 1, tap switches sized for
+       Ioff of 7 nA or less. The model's leakage term is open.
+     - dnl bench at fast_hot prints ``dnl_b1``; model_agreement is open
+   * - R6
+     - A 20 us VDD ramp against a 10 us start-up row fails whatever the design.
+     - medium
+     - The start-up bench ramps VDD in 2 us and times the case from VDD
+       crossing 90 %. Done. The 100 us ramp as a hang check is open.
+     - startup bench
+   * - R7
+     - With 0.33 % coarse unit sigma the INL at the 99.7th percentile is about
+       1.07 LSB.
+     - low
+     - Coarse rppd units of at least 3 um by 11.3 um. Done in the string. The
+       INL row is open with the model.
+     - inl row (model), open
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With EN tied high and VDDL rising after VDD, or dipping to 0.4 V and
+       back, SUPOK and EN rise together with VDDL and the logic is never reset.
+     - high
+     - SUPOK is held low while VDDL is below its threshold, and is released
+       some microseconds after VDDL is good. A dip drops SUPOK and restarts
+       calibration.
+     - ``benches/monitor.sp`` (VDDL late, VDDL dip); the power-sequencing
+       target with randomised flops is open
+   * - S2
+     - The level shifters were sized at VDD 3.0 V, but their worst case is
+       VDD 3.6 V with VDDL 1.08 V at -40 C, slow NMOS and fast PMOS.
+     - medium
+     - The latch PMOS are sized to flip at that condition, with mismatch.
+     - own row ``shifter_worst`` (``benches/shifter_corner.py``)
+   * - S3
+     - On a slow VDD ramp a calibration made near 2.2 V keeps a trim code that
+       is wrong at full supply.
+     - medium
+     - The VDD-good threshold is set between 2.7 and 2.9 V at every corner by
+       comparing divided VDD with VREF, and SUPOK also waits for VREF.
+     - ``benches/monitor.sp`` prints the thresholds; calibrating at the lowest
+       threshold and then raising VDD to 3.6 V is open

@@ -1,0 +1,86 @@
+* regtap output buffer
+
+.subckt buffer vdd vss inp inn out enh ibias trimp trimn
+
+* enable inverter
+xenp enb enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xenn enb enh vss vss sg13_hv_nmos w=1u l=0.5u
+
+* bias input and mirrors
+* 20/2 per 5 uA: Vdsat under 0.2 V for the 0.3 V left to the folded-cascode sources
+xpb ibias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+xpn nbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+* 15/8 NMOS mirrors: long, so their flicker current stays small against gm1
+xnb nbias nbias vss vss sg13_hv_nmos w=15u l=8u
+
+* input pair, PMOS for a common mode down to VSS
+* 48/2: 12 uA tail
+xtail tail ibias vdd vdd sg13_hv_pmos w=48u l=2u ng=4
+* 100/1: moderate inversion at 6 uA, large for offset and 1/f noise
+xinp trimn inp sp tail sg13_hv_pmos w=100u l=1u ng=4
+xinn trimp inn sn tail sg13_hv_pmos w=100u l=1u ng=4
+* 11 kohm degeneration sets gm1 near 50 uS, so the slew keeps up with the loop bandwidth.
+* It is rhigh because its fall with temperature against the rppd bias resistor holds the trim step within 12 % over the corners.
+xrsp tail sp vss rhigh w=1u l=8u
+xrsn tail sn vss rhigh w=1u l=8u
+
+* folded cascode, NMOS half
+* trimp and trimn are the folded nodes, so the trim currents add to the pair currents
+* 36/8: 12 uA, pair half plus branch plus trim, Vdsat under 0.3 V at fast_hot
+xn1 trimp nbias vss vss sg13_hv_nmos w=36u l=8u ng=2
+xn2 trimn nbias vss vss sg13_hv_nmos w=36u l=8u ng=2
+* 40/1 cascodes at 5 uA
+xn3 lo vnc trimp vss sg13_hv_nmos w=40u l=1u ng=4
+xn4 gn vnc trimn vss sg13_hv_nmos w=40u l=1u ng=4
+
+* folded cascode, PMOS mirror half
+* 40/4: long for low flicker current, wide for a low Vdsat
+xp3 pa lh vdd vdd sg13_hv_pmos w=40u l=4u ng=4
+xp4 pb lh vdd vdd sg13_hv_pmos w=40u l=4u ng=4
+xp5 lh vpc pa vdd sg13_hv_pmos w=40u l=1u ng=4
+xp6 gp vpc pb vdd sg13_hv_pmos w=40u l=1u ng=4
+
+* floating source in the mirror branch, a copy of the class-AB pair
+xfp lo vabp lh vdd sg13_hv_pmos w=10u l=1u
+xfn lh vabn lo vss sg13_hv_nmos w=5u l=1u
+
+* class-AB control
+xabp gn vabp gp vdd sg13_hv_pmos w=10u l=1u
+xabn gp vabn gn vss sg13_hv_nmos w=5u l=1u
+
+* cascode bias
+* rhigh 1/110, 150 kohm at 2.5 uA: 0.37 V across the PMOS current sources
+* rhigh 1/103, 140 kohm: 0.35 V across the NMOS sinks, below the lowest gn
+xpcs vpc nbias vss vss sg13_hv_nmos w=7.5u l=8u
+xpcd vpc vpc pcs vdd sg13_hv_pmos w=20u l=1u ng=2
+xrpc vdd pcs vss rhigh w=1u l=110u
+xncs vnc ibias vdd vdd sg13_hv_pmos w=10u l=2u
+xncd vnc vnc ncs vss sg13_hv_nmos w=20u l=1u ng=2
+xrnc ncs vss vss rhigh w=1u l=103u
+
+* class-AB bias stacks, 2.5 uA each
+xabps vabp nbias vss vss sg13_hv_nmos w=7.5u l=8u
+xr1 r1 r1 vdd vdd sg13_hv_pmos w=5u l=0.5u
+xr2 vabp vabp r1 vdd sg13_hv_pmos w=10u l=1u
+xabns vabn ibias vdd vdd sg13_hv_pmos w=10u l=2u
+xs1 s1 s1 vss vss sg13_hv_nmos w=2u l=0.5u
+xs2 vabn vabn s1 vss sg13_hv_nmos w=5u l=1u
+
+* output stage
+* 16x the stack diodes: 40 uA quiescent, and the PMOS still saturated at 2.4 V with VDD 3.0 V
+xpo out gp vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8
+xno out gn vss vss sg13_hv_nmos w=32u l=0.5u ng=4
+
+* cascode Miller compensation
+* 34/34, 1.7 pF each: unity loop gain above 0.5 MHz at slow_cold, phase margin above 65 deg to 200 pF
+xcc1 out pb cap_cmim w=34u l=34u
+xcc2 out trimn cap_cmim w=34u l=34u
+
+* power-down
+xoffb ibias enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xoffl lh enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xoffp gp enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xoffn nbias enb vss vss sg13_hv_nmos w=1u l=0.5u
+xoffg gn enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+.ends buffer

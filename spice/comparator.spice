@@ -1,0 +1,72 @@
+* calibration comparator
+
+.subckt comparator vdd vddl vss ina inb swaph swaphb clkh enh ibias out
+
+* invert the enable
+xpen enb enh vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xnen enb enh vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* gate the strobe, low while evaluating
+xpck1 clkn clkh vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xpck2 clkn enh vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xnck1 clkn clkh nck vss sg13_hv_nmos w=1u l=0.45u
+xnck2 nck enh vss vss sg13_hv_nmos w=1u l=0.45u
+
+* swap the inputs
+* 1/0.45: passes 1.2 V with 1.8 V of gate drive at 3.0 V
+xsw1 ina swaphb ga vss sg13_hv_nmos w=1u l=0.45u
+xsw2 inb swaphb gb vss sg13_hv_nmos w=1u l=0.45u
+xsw3 ina swaph gb vss sg13_hv_nmos w=1u l=0.45u
+xsw4 inb swaph ga vss sg13_hv_nmos w=1u l=0.45u
+
+* mirror the bias
+* Both the input diode and the tail are fed through enb switches, so that nothing flows when disabled.
+* 4/4 diode and tail: 5 uA at 1:1, about 1.2 V of Vsg leaves the sink its headroom
+xpsw1 biassw enb vdd vdd sg13_hv_pmos w=2u l=0.4u
+xpdio ibias ibias biassw vdd sg13_hv_pmos w=4u l=4u
+xpsw2 tailsw enb vdd vdd sg13_hv_pmos w=2u l=0.4u
+xptail tail ibias tailsw vdd sg13_hv_pmos w=4u l=4u
+
+* amplify
+* 20/1: weak inversion for gm, pair sigma 1.4 mV
+xpin1 pa ga tail vdd sg13_hv_pmos w=20u l=1u
+xpin2 pb gb tail vdd sg13_hv_pmos w=20u l=1u
+* 0.5/10: low gm sets a gain near 8, so the load and latch mismatch stay under 0.5 mV at the input
+xnld1 pa pa vss vss sg13_hv_nmos w=0.5u l=10u
+xnld2 pb pb vss vss sg13_hv_nmos w=0.5u l=10u
+* 10x10 um MIM, 150 fF: limits the preamp bandwidth for noise
+xcpa pa vss cap_cmim w=10u l=10u
+xcpb pb vss cap_cmim w=10u l=10u
+
+* latch on the rising strobe
+xplt lt clkn vdd vdd sg13_hv_pmos w=4u l=0.4u
+* 4/1: latch sigma 3.2 mV before the preamp gain
+xpl1 xa pa lt vdd sg13_hv_pmos w=4u l=1u
+xpl2 xb pb lt vdd sg13_hv_pmos w=4u l=1u
+xpl3 qa qb xa vdd sg13_hv_pmos w=2u l=0.4u
+xpl4 qb qa xb vdd sg13_hv_pmos w=2u l=0.4u
+xnl1 qa qb vss vss sg13_hv_nmos w=1u l=0.45u
+xnl2 qb qa vss vss sg13_hv_nmos w=1u l=0.45u
+
+* reset the latch while the strobe is low
+xnr1 qa clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnr2 qb clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnr3 xa clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnr4 xb clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* hold the decision in a NOR pair
+xpsa1 nsa qb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xpsa2 q qbar nsa vdd sg13_hv_pmos w=1u l=0.4u
+xnsa1 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnsa2 q qbar vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpsb1 nsb qa vdd vdd sg13_hv_pmos w=1u l=0.4u
+xpsb2 qbar q nsb vdd sg13_hv_pmos w=1u l=0.4u
+xnsb1 qbar qa vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnsb2 qbar q vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* shift down to vddl
+* 2/0.4: only 1.08 V of gate drive at slow_cold
+xpout out qbar vddl vddl sg13_hv_pmos w=2u l=0.4u
+xnout out qbar vss vss sg13_hv_nmos w=1u l=0.45u
+
+.ends comparator
