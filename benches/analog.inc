@@ -1,89 +1,92 @@
-* regtap analog path held by parameters
+* regtap analog path driven by a code voltage
+
+* code as a voltage, so that a DC sweep steps it
+vcode code 0 {code}
 
 * coarse one-hot, fine and trim codes at VDD level through 1 kohm
-vsel0 selh0_s 0 {vdd*(floor(code/32) == 0)}
+bsel0 selh0_s 0 v={vdd}*(v(code) > -0.5)*(v(code) < 31.5)
 rsel0 selh0_s selh0 1k
-vsel1 selh1_s 0 {vdd*(floor(code/32) == 1)}
+bsel1 selh1_s 0 v={vdd}*(v(code) > 31.5)*(v(code) < 63.5)
 rsel1 selh1_s selh1 1k
-vsel2 selh2_s 0 {vdd*(floor(code/32) == 2)}
+bsel2 selh2_s 0 v={vdd}*(v(code) > 63.5)*(v(code) < 95.5)
 rsel2 selh2_s selh2 1k
-vsel3 selh3_s 0 {vdd*(floor(code/32) == 3)}
+bsel3 selh3_s 0 v={vdd}*(v(code) > 95.5)*(v(code) < 127.5)
 rsel3 selh3_s selh3 1k
-vsel4 selh4_s 0 {vdd*(floor(code/32) == 4)}
+bsel4 selh4_s 0 v={vdd}*(v(code) > 127.5)*(v(code) < 159.5)
 rsel4 selh4_s selh4 1k
-vsel5 selh5_s 0 {vdd*(floor(code/32) == 5)}
+bsel5 selh5_s 0 v={vdd}*(v(code) > 159.5)*(v(code) < 191.5)
 rsel5 selh5_s selh5 1k
-vsel6 selh6_s 0 {vdd*(floor(code/32) == 6)}
+bsel6 selh6_s 0 v={vdd}*(v(code) > 191.5)*(v(code) < 223.5)
 rsel6 selh6_s selh6 1k
-vsel7 selh7_s 0 {vdd*(floor(code/32) == 7)}
+bsel7 selh7_s 0 v={vdd}*(v(code) > 223.5)*(v(code) < 255.5)
 rsel7 selh7_s selh7 1k
-vsel8 selh8_s 0 {vdd*(floor(code/32) == 8)}
+bsel8 selh8_s 0 v={vdd}*(v(code) > 255.5)*(v(code) < 287.5)
 rsel8 selh8_s selh8 1k
-vsel9 selh9_s 0 {vdd*(floor(code/32) == 9)}
+bsel9 selh9_s 0 v={vdd}*(v(code) > 287.5)*(v(code) < 319.5)
 rsel9 selh9_s selh9 1k
-vsel10 selh10_s 0 {vdd*(floor(code/32) == 10)}
+bsel10 selh10_s 0 v={vdd}*(v(code) > 319.5)*(v(code) < 351.5)
 rsel10 selh10_s selh10 1k
-vsel11 selh11_s 0 {vdd*(floor(code/32) == 11)}
+bsel11 selh11_s 0 v={vdd}*(v(code) > 351.5)*(v(code) < 383.5)
 rsel11 selh11_s selh11 1k
-vsel12 selh12_s 0 {vdd*(floor(code/32) == 12)}
+bsel12 selh12_s 0 v={vdd}*(v(code) > 383.5)*(v(code) < 415.5)
 rsel12 selh12_s selh12 1k
-vsel13 selh13_s 0 {vdd*(floor(code/32) == 13)}
+bsel13 selh13_s 0 v={vdd}*(v(code) > 415.5)*(v(code) < 447.5)
 rsel13 selh13_s selh13 1k
-vsel14 selh14_s 0 {vdd*(floor(code/32) == 14)}
+bsel14 selh14_s 0 v={vdd}*(v(code) > 447.5)*(v(code) < 479.5)
 rsel14 selh14_s selh14 1k
-vsel15 selh15_s 0 {vdd*(floor(code/32) == 15)}
+bsel15 selh15_s 0 v={vdd}*(v(code) > 479.5)*(v(code) < 511.5)
 rsel15 selh15_s selh15 1k
-vsel16 selh16_s 0 {vdd*(floor(code/32) == 16)}
+bsel16 selh16_s 0 v={vdd}*(v(code) > 511.5)*(v(code) < 543.5)
 rsel16 selh16_s selh16 1k
-vsel17 selh17_s 0 {vdd*(floor(code/32) == 17)}
+bsel17 selh17_s 0 v={vdd}*(v(code) > 543.5)*(v(code) < 575.5)
 rsel17 selh17_s selh17 1k
-vsel18 selh18_s 0 {vdd*(floor(code/32) == 18)}
+bsel18 selh18_s 0 v={vdd}*(v(code) > 575.5)*(v(code) < 607.5)
 rsel18 selh18_s selh18 1k
-vsel19 selh19_s 0 {vdd*(floor(code/32) == 19)}
+bsel19 selh19_s 0 v={vdd}*(v(code) > 607.5)*(v(code) < 639.5)
 rsel19 selh19_s selh19 1k
-vsel20 selh20_s 0 {vdd*(floor(code/32) == 20)}
+bsel20 selh20_s 0 v={vdd}*(v(code) > 639.5)*(v(code) < 671.5)
 rsel20 selh20_s selh20 1k
-vsel21 selh21_s 0 {vdd*(floor(code/32) == 21)}
+bsel21 selh21_s 0 v={vdd}*(v(code) > 671.5)*(v(code) < 703.5)
 rsel21 selh21_s selh21 1k
-vsel22 selh22_s 0 {vdd*(floor(code/32) == 22)}
+bsel22 selh22_s 0 v={vdd}*(v(code) > 703.5)*(v(code) < 735.5)
 rsel22 selh22_s selh22 1k
-vsel23 selh23_s 0 {vdd*(floor(code/32) == 23)}
+bsel23 selh23_s 0 v={vdd}*(v(code) > 735.5)*(v(code) < 767.5)
 rsel23 selh23_s selh23 1k
-vsel24 selh24_s 0 {vdd*(floor(code/32) == 24)}
+bsel24 selh24_s 0 v={vdd}*(v(code) > 767.5)*(v(code) < 799.5)
 rsel24 selh24_s selh24 1k
-vsel25 selh25_s 0 {vdd*(floor(code/32) == 25)}
+bsel25 selh25_s 0 v={vdd}*(v(code) > 799.5)*(v(code) < 831.5)
 rsel25 selh25_s selh25 1k
-vsel26 selh26_s 0 {vdd*(floor(code/32) == 26)}
+bsel26 selh26_s 0 v={vdd}*(v(code) > 831.5)*(v(code) < 863.5)
 rsel26 selh26_s selh26 1k
-vsel27 selh27_s 0 {vdd*(floor(code/32) == 27)}
+bsel27 selh27_s 0 v={vdd}*(v(code) > 863.5)*(v(code) < 895.5)
 rsel27 selh27_s selh27 1k
-vsel28 selh28_s 0 {vdd*(floor(code/32) == 28)}
+bsel28 selh28_s 0 v={vdd}*(v(code) > 895.5)*(v(code) < 927.5)
 rsel28 selh28_s selh28 1k
-vsel29 selh29_s 0 {vdd*(floor(code/32) == 29)}
+bsel29 selh29_s 0 v={vdd}*(v(code) > 927.5)*(v(code) < 959.5)
 rsel29 selh29_s selh29 1k
-vsel30 selh30_s 0 {vdd*(floor(code/32) == 30)}
+bsel30 selh30_s 0 v={vdd}*(v(code) > 959.5)*(v(code) < 991.5)
 rsel30 selh30_s selh30 1k
-vsel31 selh31_s 0 {vdd*(floor(code/32) == 31)}
+bsel31 selh31_s 0 v={vdd}*(v(code) > 991.5)*(v(code) < 1023.5)
 rsel31 selh31_s selh31 1k
-vfine0 fineh0_s 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+bfine0 fineh0_s 0 v={vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 rfine0 fineh0_s fineh0 1k
-vfineb0 finehb0_s 0 {vdd*(1 - floor(code/1) + 2*floor(code/2))}
+bfineb0 finehb0_s 0 v={vdd}*(1 - floor((v(code)+0.5)/1) + 2*floor((v(code)+0.5)/2))
 rfineb0 finehb0_s finehb0 1k
-vfine1 fineh1_s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+bfine1 fineh1_s 0 v={vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 rfine1 fineh1_s fineh1 1k
-vfineb1 finehb1_s 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
+bfineb1 finehb1_s 0 v={vdd}*(1 - floor((v(code)+0.5)/2) + 2*floor((v(code)+0.5)/4))
 rfineb1 finehb1_s finehb1 1k
-vfine2 fineh2_s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+bfine2 fineh2_s 0 v={vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
 rfine2 fineh2_s fineh2 1k
-vfineb2 finehb2_s 0 {vdd*(1 - floor(code/4) + 2*floor(code/8))}
+bfineb2 finehb2_s 0 v={vdd}*(1 - floor((v(code)+0.5)/4) + 2*floor((v(code)+0.5)/8))
 rfineb2 finehb2_s finehb2 1k
-vfine3 fineh3_s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+bfine3 fineh3_s 0 v={vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
 rfine3 fineh3_s fineh3 1k
-vfineb3 finehb3_s 0 {vdd*(1 - floor(code/8) + 2*floor(code/16))}
+bfineb3 finehb3_s 0 v={vdd}*(1 - floor((v(code)+0.5)/8) + 2*floor((v(code)+0.5)/16))
 rfineb3 finehb3_s finehb3 1k
-vfine4 fineh4_s 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+bfine4 fineh4_s 0 v={vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
 rfine4 fineh4_s fineh4 1k
-vfineb4 finehb4_s 0 {vdd*(1 - floor(code/16) + 2*floor(code/32))}
+bfineb4 finehb4_s 0 v={vdd}*(1 - floor((v(code)+0.5)/16) + 2*floor((v(code)+0.5)/32))
 rfineb4 finehb4_s finehb4 1k
 vtrim0 trimh0_s 0 {vdd*(floor(trim/1) - 2*floor(trim/2))}
 rtrim0 trimh0_s trimh0 1k

@@ -1,16 +1,19 @@
 regtap calibration at midscale
 .param vdd=3.3 vddl=1.2
 
-* supplies and bench reference, ramped from zero in 2 us
+* supplies and bench reference, VDD ramped from zero in 2 us
+* The run starts from zero (uic), because with the logic in d_cosim the
+* operating point is solved again at every logic change and never settles.
+* Ramping VREF or VDDL as well stalled on vref at some corners.
 vvdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
-vvddl vddl 0 pwl(0 0 0.1u 0 2.1u {vddl})
-vref vref 0 pwl(0 0 0.1u 0 2.1u 1.2)
+vvddl vddl 0 {vddl}
+vref vref 0 1.2
 rref vref vref_in 10
 
 * 1 MHz clock and enable through 1 kohm
 vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
 rclk clk_s clk 1k
-ven en_s 0 pwl(0 0 5u 0 5.005u {vddl})
+ven en_s 0 pwl(0 0 3u 0 3.005u {vddl})
 ren en_s en 1k
 
 * user code held at 512
@@ -37,16 +40,20 @@ rcode9 code9_s code9 1k
 
 .include channel.inc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
-tran 100n 56u uic
+tran 100n 58u uic
 
-* midscale at the end of the wait, trim at its middle code
-meas tran v_before avg v(vout) from=22u to=23u
+* midscale over the microsecond before the first strobe, trim at its middle code
+meas tran t_strobe when v(cmpclk)=0.5 rise=1
+let t_settled = t_strobe - 1e-6
+meas tran v_before avg v(vout) from=$&t_settled to=$&t_strobe
 
-* midscale after calibration
-meas tran v_after avg v(vout) from=54u to=56u
+* midscale once ready has risen, four cycles after the average was applied
+meas tran t_ready when v(ready)=0.5 rise=1
+let t_end = t_ready + 1e-6
+meas tran v_after avg v(vout) from=$&t_ready to=$&t_end
 
 let lsb = 2.4 / 1024
 let error_before_lsb = (v_before - 1.2) / lsb

@@ -1,10 +1,13 @@
 regtap channel: calibration and code tracking
 .param vdd=3.3 vddl=1.2
 
-* supplies and bench reference, ramped from zero in 2 us
+* supplies and bench reference, VDD ramped from zero in 2 us
+* The run starts from zero (uic), because with the logic in d_cosim the
+* operating point is solved again at every logic change and never settles.
+* Ramping VREF or VDDL as well stalled on vref at some corners.
 vvdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
-vvddl vddl 0 pwl(0 0 0.1u 0 2.1u {vddl})
-vref vref 0 pwl(0 0 0.1u 0 2.1u 1.2)
+vvddl vddl 0 {vddl}
+vref vref 0 1.2
 rref vref vref_in 10
 
 * 1 MHz clock and enable through 1 kohm
@@ -37,7 +40,7 @@ rcode9 code9_s code9 1k
 
 .include channel.inc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 tran 100n 82u uic

@@ -49,10 +49,6 @@ vprobe fbin out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
 .control
-set wr_singlescale
-op
-print v(out) v(fb) v(dac)
-
 * voltage injection
 ac dec 20 0.1 100meg
 let tv = -v(out)/v(fbin)
@@ -63,6 +59,7 @@ alter iprobe acmag=1
 ac dec 20 0.1 100meg
 let ifwd = -i(vprobe)
 let ti = -(ifwd - 1)/ifwd
+* combine the two runs
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)

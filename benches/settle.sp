@@ -11,18 +11,17 @@
 .include ../spice/supply_monitor.spice
 .include ../spice/regtap.spice
 
-* supplies and reference: VDD ramps in 1 us, then VDDL and VREF in the next
-* The run starts from zero because the operating point of the whole channel does not converge.
+* supplies and reference: VDDL, VREF and the logic are present, VDD ramps in 1 us
+* The run starts from VDD at zero because the operating point of the whole channel does not converge.
+* Ramping VREF or VDDL as well stalls the transient on node vref at some corners.
 vdd vdd 0 pwl(0 0 1u {vdd})
-vddl vddl 0 pwl(0 0 1u 0 2u {vddl})
-vref refsrc 0 pwl(0 0 1u 0 2u 1.2)
+vddl vddl 0 {vddl}
+vref refsrc 0 1.2
 rref refsrc vref 10
-* reference decoupling on the bench side
-cref vref 0 100p
 
 * static logic: trim 32, swap low, comparator off, power on
 vlo losrc 0 0
-vhi hisrc 0 pwl(0 0 1u 0 2u {vddl})
+vhi hisrc 0 {vddl}
 rtrim0 losrc trim0 1k
 rtrim1 losrc trim1 1k
 rtrim2 losrc trim2 1k
@@ -51,7 +50,7 @@ rsel11 losrc sel11 1k
 rsel12 losrc sel12 1k
 rsel13 losrc sel13 1k
 rsel14 losrc sel14 1k
-vsel15 sel15src 0 pwl(0 0 1u 0 2u {vddl} 15u {vddl} 15.005u 0 20u 0 20.005u {vddl} 25u {vddl} 25.005u 0)
+vsel15 sel15src 0 pwl(0 {vddl} 15u {vddl} 15.005u 0 20u 0 20.005u {vddl} 25u {vddl} 25.005u 0)
 rsel15 sel15src sel15 1k
 rsel16 losrc sel16 1k
 vsel17 sel17src 0 pwl(0 0 15u 0 15.005u {vddl} 20u {vddl} 20.005u 0)

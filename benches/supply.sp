@@ -1,16 +1,18 @@
 regtap supply current at full scale
 .param vdd=3.3 vddl=1.2 code=1023 trim=32 cmpen=0
 
-* supplies and bench reference, ramped from zero in 2 us
+* supplies and bench reference, VDD ramped from zero in 2 us
+* The run starts from zero (uic), because the operating point of the whole
+* channel does not converge. Ramping VREF or VDDL too stalls at some corners.
 vvdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
-vvddl vddl 0 pwl(0 0 0.1u 0 2.1u {vddl})
-vref vref 0 pwl(0 0 0.1u 0 2.1u 1.2)
+vvddl vddl 0 {vddl}
+vref vref 0 1.2
 rref vref vref_in 10
 
 .include ../spice/regtap.spice
 .include static.inc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 .control
 tran 50n 40u uic

@@ -22,10 +22,68 @@ Unknown clock edges from the input bridge
    thresholds are now set to half of VDDL.
 
 Whole-chip operating point fails
-   The operating point of the whole channel did not converge, and the
-   transient fallback stopped with a time step too small at the reference
-   input. The transient benches now power the chip up from zero (supplies
-   ramped in 2 us, ``uic``), as the part itself is powered up.
+   The operating point of the whole channel did not converge, and its
+   transient fallback ran for over five minutes. With the logic in d_cosim it
+   is also solved again at every logic change. The whole-channel transients now
+   start from zero (``uic``) with VDD ramped in 2 us. The DC testbenches (dnl,
+   noise) drive the analog path alone, string, buffer, feedback, trim DAC and
+   bias, which converges.
+
+Supply ramp stalls on the reference node
+   With VREF or VDDL ramped together with VDD, the transient stopped with a
+   time step too small on node vref at some corners (VDD near 1.1 to 1.25 V,
+   or during the VDDL ramp). The testbenches hold VREF and VDDL from the start
+   and ramp VDD alone. The cause is not found yet, so VREF and VDDL rising
+   with or after VDD stay on the list for the power-sequencing runs.
+
+Slow code sweep for DNL
+   Sixty-three operating points with a reset between them took 8 minutes. The
+   code is now a voltage that behavioural sources decode into the switch
+   controls, and one DC sweep of all 1024 codes takes under a minute. A first
+   decode with ``==`` in the behavioural sources selected no segment for some
+   codes, so the coarse decode compares against the segment's window.
+
+Buffer
+------
+
+Slew too low for the bandwidth
+   With an undegenerated input pair, 0.5 MHz of loop bandwidth needed about
+   23 pF of compensation and the slew rate was 0.43 V/us. An 11 kohm rhigh
+   resistor in each source lowers gm1 to about 50 uS, so 2 x 1.7 pF serve and
+   the slew rate is 2.25 V/us or more.
+
+Trim step moved 1.75x over the corners
+   The step ran from 1.29 to 2.27 mV, because the pair current and the unit
+   current are both proportional to temperature. With the source resistors in
+   rhigh, whose fall with temperature tracks the rppd bias resistor, the step
+   spans 1.06 to 1.19 mV.
+
+Buffer noise 104 uV
+   The 48/2 NMOS sinks and 20/2 PMOS sources added flicker noise, magnified by
+   the low gm1. 36/8 sinks and 40/4 sources bring the buffer to 57 uV.
+
+DC gain 69 dB at fast_hot
+   With the folded nodes at 0.5 V the NMOS cascodes left saturation, because
+   their gate sits near 0.58 V there. The folded nodes sit at 0.35 V now, with
+   wider sinks and cascodes and 0.37 V across the PMOS sources.
+
+Trim code 62 to 63 steps back at slow_cold
+   The last step at slow_cold is -0.16 mV. At code 63 the unit reference node
+   loses about 4 nA and every unit falls 1.7 %. With ideal sources on the
+   folded nodes the DAC is exact, so the fault needs the buffer attached. Its
+   cause is not found, and it stays open.
+
+Bias
+----
+
+Start-up pull-up too strong, sense too weak
+   A 0.5/20 pull-up drew 0.9 uA, and at slow_cold the 10/2 sense device could
+   not hold the kick node low. Two 0.5/50 pull-ups in series and a 50/2 sense
+   device fix both.
+
+Transient stalled on the kick node
+   The EN edge at slow_cold stopped with a time step too small on the kick
+   node. 40 fF of MIM on that node fixed it.
 
 Comparator
 ----------
