@@ -23,16 +23,21 @@ Plan review
        slewing at slow_cold, so a sample needing downward trim ended 2.6 LSB off.
      - high
      - The logic waits 16 cycles after reset release. The buffer slews at
-       1 V/us or more at every corner. Done.
+       2.27 V/us at slow_cold and faster elsewhere (settle bench in the CI
+       run, schematic). All 8 calibration samples at slow_cold end within
+       0.47 LSB.
+       Done.
      - calibration bench at slow_cold with 8 samples; ``settle.slew_v_per_us``
    * - R2
      - The trim step Iunit/gm1 moved 1.7x to 2.9x over corners, and at slow_cold
        the range fell below the offsets to be trimmed.
      - medium
-     - Range of +/-24 mV or more and a step of 1.5 mV or less at VOUT at every
-       corner, with the unit current taken from a source that tracks gm1. Done
-       in the trim DAC; the printed trim sweep is open.
-     - trim step and range from the trim DAC block runs; a trim sweep in the
+     - rhigh source resistors on the buffer's input pair track the rppd bias
+       resistor, so the step spans 1.06 to 1.19 mV and the range is at least
+       +31.9/-34.2 mV over the four corners (DC sweep of the trim DAC on the
+       buffer, schematic). The step from code 62 to 63 at slow_cold is
+       -0.16 mV, which is open, and so is the printed sweep.
+     - trim DAC sweep on the buffer at each corner; the sweep in the
        calibration bench is open
    * - R3
      - Calibration counted cycles from EN alone, so a late or slow VDD left a
@@ -54,13 +59,16 @@ Plan review
        fast_hot, and a model without leakage would miss it.
      - medium
      - Budget of 0.10 LSB for leakage at boundary 1, tap switches sized for
-       Ioff of 7 nA or less. The model's leakage term is open.
+       Ioff of 7 nA or less. Boundary 1 is 0.062 LSB at fast_hot in the dnl
+       bench (CI run, schematic), within the budget. The model's leakage term
+       is open.
      - dnl bench at fast_hot prints ``dnl_b1``; model_agreement is open
    * - R6
      - A 20 us VDD ramp against a 10 us start-up row fails whatever the design.
      - medium
      - The start-up bench ramps VDD in 2 us and times the case from VDD
-       crossing 90 %. Done. The 100 us ramp as a hang check is open.
+       crossing 90 %. The bias starts within 1.12 us at every corner
+       (schematic). Done. The 100 us ramp as a hang check is open.
      - startup bench
    * - R7
      - With 0.33 % coarse unit sigma the INL at the 99.7th percentile is about
@@ -87,21 +95,23 @@ Second review
        back, SUPOK and EN rise together with VDDL and the logic is never reset.
      - high
      - SUPOK is held low while VDDL is below its threshold, and is released
-       some microseconds after VDDL is good. A dip drops SUPOK and restarts
-       calibration.
+       2.8 to 7.1 us after VDDL is good. A dip to 0.4 V drops SUPOK, so the
+       logic restarts calibration.
      - ``benches/monitor.sp`` (VDDL late, VDDL dip); the power-sequencing
        target with randomised flops is open
    * - S2
      - The level shifters were sized at VDD 3.0 V, but their worst case is
        VDD 3.6 V with VDDL 1.08 V at -40 C, slow NMOS and fast PMOS.
      - medium
-     - The latch PMOS are sized to flip at that condition, with mismatch.
+     - The latch PMOS are 0.3/4 against 2/0.45 NMOS inputs. At that condition
+       the shifter flips in 7.2 ns, and with VDDL down to 0.8 V.
      - own row ``shifter_worst`` (``benches/shifter_corner.py``)
    * - S3
      - On a slow VDD ramp a calibration made near 2.2 V keeps a trim code that
        is wrong at full supply.
      - medium
-     - The VDD-good threshold is set between 2.7 and 2.9 V at every corner by
-       comparing divided VDD with VREF, and SUPOK also waits for VREF.
+     - VDD good compares divided VDD with VREF. It rises at 2.84 to 2.86 V and
+       falls at 2.75 to 2.76 V over the corners (monitor bench, schematic), and
+       SUPOK also waits for VREF.
      - ``benches/monitor.sp`` prints the thresholds; calibrating at the lowest
        threshold and then raising VDD to 3.6 V is open

@@ -22,26 +22,36 @@ regtap_ctrl --> 47 level shifters --> SEL[31:0], FINE[4:0], TRIM[5:0], SWAP, CMP
 
 ## Results
 
-Figures from `signoff sim signoff/regtap.toml BENCH --corner typical`, on the
-schematic (no layout is drawn yet). The channel and calibration runs were made
-before the switch to the KLU solver and the held VDDL and VREF, which change
-the start-up of the run only.
+The figures below come from one run of `.ci/run` on a clean clone, that is
+`signoff run signoff/regtap.toml` at the typical, slow_cold, fast_hot and
+slow_hot corners. Every figure is from the schematic, because no block is drawn
+yet. Worst is the worst value over the corners (and over the 8 mismatch
+samples a corner where the row has samples).
 
-| Row | Limit | Typical | Bench |
-|---|---|---|---|
-| Boundary DNL, worst of 31 | <= 0.5 LSB | 0.041 LSB | dnl |
-| Midscale error after calibration, 2 mismatch samples | <= 3 LSB | 0.23 to 0.36 LSB | calibration |
-| Midscale error before calibration, same samples | printed | 0.25 to 3.94 LSB | calibration |
-| Enable to calibrated, settled output | <= 60 us | 47.5 us | channel |
-| Tracking error at codes 32, 528, 1000 | <= 4 LSB | 0.52 LSB | channel |
-| Full-scale error at code 1000 | <= 0.5 % | 0.052 % | channel |
-| Step 480 to 544 and back, to 0.5 LSB | <= 4 us | 0.80 us | settle |
-| Phase margin, 10 to 200 pF | >= 50 deg | 71.2 deg | loop |
-| Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 113.7 uV | noise |
-| Supply plus reference current, code 1023 | <= 300 uA | 162.7 uA | supply |
-| Bias start-up | <= 10 us | 0.97 us | startup |
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Boundary DNL, worst of 31 | <= 0.5 LSB | 0.088 LSB | slow_hot | dnl |
+| Midscale error after calibration, 32 samples | <= 3 LSB | 0.66 LSB | typical | calibration |
+| Midscale error before calibration, same samples | printed | -4.67 to 4.06 LSB | | calibration |
+| Enable to calibrated, settled output | <= 60 us | 49.5 us | slow_cold | channel |
+| Tracking error at codes 32, 528, 1000 | <= 4 LSB | 0.53 LSB | typical | channel |
+| Full-scale error at code 1000 (stretch) | <= 0.5 % | 0.053 % | typical | channel |
+| Step 480 to 544 and back, to 0.5 LSB | <= 4 us | 1.21 us | slow_cold | settle |
+| Phase margin, 10 to 200 pF | >= 50 deg | 59.6 deg | fast_hot, 200 pF | loop |
+| Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 76.5 uV | slow_cold | noise |
+| Supply plus reference current, code 1023 | <= 300 uA | 159.7 uA | typical only | supply |
+| Bias start-up | <= 10 us | 1.12 us | slow_hot | startup |
+| VDD-good threshold, rising / falling | 2.7 to 2.9 V | 2.84 to 2.86 / 2.75 to 2.76 V | | monitor |
+| Level shifter at mos_sf, 3.6 V, VDDL 1.08 V, -40 C, 4 samples | <= 100 ns | 7.3 ns | | shifter_corner |
 
-The rows still open are listed in `signoff/pending`, and CI prints that list.
+The supply current leaves out the logic, which runs as RTL. The noise is from
+`.noise` of the analog path at its operating point. A single rhigh unit in
+`.noise` gives 27.3 nV/rtHz against 26.0 nV/rtHz for 4kTR of its drawn body,
+so the kit's poly resistors do make thermal noise.
+
+The rows still open, with their reasons, are listed in `signoff/pending`, and
+CI prints that list. The model, the logic bench and reset test, the OpenROAD
+flow and the drawn string are not built yet.
 
 ## Blocks
 
