@@ -20,6 +20,17 @@ $(COSIM): sim/regtap_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ sim/regtap_cosim.sv $(RTL)
 
+# draw the string DAC core
+PYTHON_EXE ?= /opt/eda/bin/python
+LAYOUT := $(BUILD)/layout/string_dac.gds
+
+.PHONY: layout
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/string_dac.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/string_dac.py $@
+
 # run the whole channel at one corner
 channel: rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)

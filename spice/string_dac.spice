@@ -213,9 +213,4 @@ xt3_3 t3_3 fineh3 t4_1 vss sg13_hv_nmos w=2u l=0.45u ng=1
 xt4_0 t4_0 finehb4 dac vss sg13_hv_nmos w=2u l=0.45u ng=1
 xt4_1 t4_1 fineh4 dac vss sg13_hv_nmos w=2u l=0.45u ng=1
 
-* add estimated wire loads
-cw_fl fl vss 50f
-cw_fh fh vss 50f
-cw_dac dac vss 30f
-
 .ends string_dac
