@@ -1,11 +1,9 @@
 regtap channel: calibration and code tracking
 .param vdd=3.3 vddl=1.2
 
-* supplies and bench reference, VDD ramped from zero in 2 us
-* The run starts from zero (uic), because with the logic in d_cosim the
-* operating point is solved again at every logic change and never settles.
-* Ramping VREF or VDDL as well stalled on vref at some corners.
-vvdd vdd 0 pwl(0 0 0.1u 0 2.1u {vdd})
+* supplies and bench reference, up from the start
+* The run starts from the operating point with EN low, where the logic holds its reset state.
+vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vref vref 0 1.2
 rref vref vref_in 10
@@ -13,49 +11,51 @@ rref vref vref_in 10
 * 1 MHz clock and enable through 1 kohm
 vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
 rclk clk_s clk 1k
-ven en_s 0 pwl(0 0 5u 0 5.005u {vddl})
+ven en_s 0 pwl(0 0 1u 0 1.005u {vddl})
 ren en_s en 1k
 
-* user code: 1000, then 32 at 63 us and 528 at 73 us
+* user code: 1000, then 32 at 59 us and 528 at 69 us
 vcode0 code0_s 0 pwl(0 0)
 rcode0 code0_s code0 1k
 vcode1 code1_s 0 pwl(0 0)
 rcode1 code1_s code1 1k
 vcode2 code2_s 0 pwl(0 0)
 rcode2 code2_s code2 1k
-vcode3 code3_s 0 pwl(0 {vddl} 63u {vddl} 63.005u 0)
+vcode3 code3_s 0 pwl(0 {vddl} 59u {vddl} 59.005u 0)
 rcode3 code3_s code3 1k
-vcode4 code4_s 0 pwl(0 0 73u 0 73.005u {vddl})
+vcode4 code4_s 0 pwl(0 0 69u 0 69.005u {vddl})
 rcode4 code4_s code4 1k
-vcode5 code5_s 0 pwl(0 {vddl} 73u {vddl} 73.005u 0)
+vcode5 code5_s 0 pwl(0 {vddl} 69u {vddl} 69.005u 0)
 rcode5 code5_s code5 1k
-vcode6 code6_s 0 pwl(0 {vddl} 63u {vddl} 63.005u 0)
+vcode6 code6_s 0 pwl(0 {vddl} 59u {vddl} 59.005u 0)
 rcode6 code6_s code6 1k
-vcode7 code7_s 0 pwl(0 {vddl} 63u {vddl} 63.005u 0)
+vcode7 code7_s 0 pwl(0 {vddl} 59u {vddl} 59.005u 0)
 rcode7 code7_s code7 1k
-vcode8 code8_s 0 pwl(0 {vddl} 63u {vddl} 63.005u 0)
+vcode8 code8_s 0 pwl(0 {vddl} 59u {vddl} 59.005u 0)
 rcode8 code8_s code8 1k
-vcode9 code9_s 0 pwl(0 {vddl} 63u {vddl} 63.005u 0 73u 0 73.005u {vddl})
+vcode9 code9_s 0 pwl(0 {vddl} 59u {vddl} 59.005u 0 69u 0 69.005u {vddl})
 rcode9 code9_s code9 1k
 
 .include channel.inc
 
-.options method=gear reltol=1e-4 klu
 
 .control
-tran 100n 82u uic
+tran 100n 78u
 
 * settled output at each code
 meas tran t_en when v(en)=0.5 rise=1
 meas tran t_ready when v(ready)=0.5 rise=1
-meas tran v1000 avg v(vout) from=60u to=62u
-meas tran v32 avg v(vout) from=70u to=72u
-meas tran v528 avg v(vout) from=80u to=82u
+meas tran v1000 avg v(vout) from=56u to=58u
+meas tran v32 avg v(vout) from=66u to=68u
+meas tran v528 avg v(vout) from=76u to=78u
 
 * enable to within 0.5 LSB of the settled output at code 1000
-let outside = (abs(v(vout) - v1000) gt 1.172e-3) * (time gt t_en) * (time lt 62e-6)
+let outside = (abs(v(vout) - v1000) gt 1.172e-3) * (time gt t_en) * (time lt 58e-6)
 let t_settled = vecmax(outside * time)
 let ready_us = (max(t_settled, t_ready) - t_en) * 1e6
+
+* highest output from power-up to ready
+meas tran vout_peak_v max v(vout) from=$&t_en to=$&t_ready
 
 * tracking error over the three codes
 let lsb = 2.4 / 1024
@@ -67,12 +67,13 @@ let fs_error_pct = abs(v1000 - 1000 * lsb) / (1000 * lsb) * 100
 
 * trim code and saturation flag at the end
 let trim_code = 0
-foreach bit 0 1 2 3 4 5
+foreach bit 0 1 2 3 4 5 6
   let trim_code = trim_code + (v(trim$bit)[length(time) - 1] gt 0.5) * 2^$bit
 end
 let cal_sat = v(cal_sat)[length(time) - 1] gt 0.5
 
-print ready_us track_error_lsb fs_error_pct error1000_lsb error32_lsb error528_lsb trim_code cal_sat
+print ready_us track_error_lsb fs_error_pct error1000_lsb error32_lsb error528_lsb vout_peak_v trim_code cal_sat
+rusage time totiter traniter tranpoints
 .endc
 
 .end

@@ -49,6 +49,7 @@ cout out 0 10f
 .meas tran trip_mv param='1e3*trip_low'
 .meas tran trip_swap_mv param='1e3*trip_high'
 .meas tran offset_mv param='(trip_mv - trip_swap_mv)/2'
+.meas tran offset_abs_mv param='abs(offset_mv)'
 
 * measure the delay at the trip points, with less than one ramp step of overdrive
 .meas tran flip_low when v(out)={vddl/2} rise=1 td=7u

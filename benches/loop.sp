@@ -1,6 +1,6 @@
 * regtap buffer loop gain
 
-.param vdd=3.3 vddl=1.2 cload=50p
+.param vdd=3.3 vddl=1.2 cload=50p vdac=1.2
 .include ../spice/bias.spice
 .include ../spice/trim_dac.spice
 .include ../spice/buffer.spice
@@ -14,28 +14,30 @@ venb enhbsrc 0 0
 renb enhbsrc enhb 1k
 
 * DAC node through the string resistance
-vin insrc 0 1.2
+vin insrc 0 {vdac}
 rin insrc dac 300k
 
-* trim code 32
-vhi hisrc 0 {vdd}
-vlo losrc 0 0
+* trim code 64
 rt0 losrc t0 1k
 rt1 losrc t1 1k
 rt2 losrc t2 1k
 rt3 losrc t3 1k
 rt4 losrc t4 1k
-rt5 hisrc t5 1k
+rt5 losrc t5 1k
+rt6 hisrc t6 1k
 rtb0 hisrc tb0 1k
 rtb1 hisrc tb1 1k
 rtb2 hisrc tb2 1k
 rtb3 hisrc tb3 1k
 rtb4 hisrc tb4 1k
-rtb5 losrc tb5 1k
+rtb5 hisrc tb5 1k
+rtb6 losrc tb6 1k
+vhi hisrc 0 {vdd}
+vlo losrc 0 0
 
 * channel
 xbias vdd 0 enh enhb ibuf itrim icmp bias
-xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trimp trimn trim_dac
+xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibuf trimp trimn buffer
 xfb fbin fb 0 feedback
 * comparator bias leg stands in as a diode-connected PMOS

@@ -3,6 +3,7 @@
 .param vdd=3.3 vddl=1.2
 .include ../spice/supply_monitor.spice
 .include ../spice/level_shifter.spice
+.include ../spice/level_shifter_single.spice
 
 * ramp VDD from 0 to 3.6 V and back, then step it to {vdd} in 2 us with VDDL still off
 vsup vdd_src 0 pwl(0 0 100u 3.6 200u 0 210u 0 212u {vdd} 360u {vdd})
@@ -24,11 +25,11 @@ cdecvddl vddl 0 10p
 
 * sense the monitor current in vmon
 vmon vdd vdd_mon 0
-xdut vdd_mon vddl 0 vref supok clamp supply_monitor
+xdut vdd_mon vddl 0 vref supok clamp clampb supply_monitor
 
 * load with two level shifters, the other 45 clamp inputs and wiring (estimated 250 fF) and a logic input (estimated 10 fF)
-xls0 vdd vddl 0 vddl clamp shift0 shiftb0 level_shifter
-xls1 vdd vddl 0 0 clamp shift1 shiftb1 level_shifter
+xls0 vdd vddl 0 vddl clamp clampb shift0 shiftb0 level_shifter
+xls1 vdd vddl 0 0 clamp clampb shift1 level_shifter_single
 cclamp clamp 0 250f
 csupok supok 0 10f
 

@@ -1,12 +1,15 @@
 regtap output noise at code 528
-.param vdd=3.3 vddl=1.2 code=528 trim=32
+.param vdd=3.3 vddl=1.2 code=528 trim=64 cmpen=0
 
 * supplies and bench reference
 vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
 vref vref 0 1.2 ac 1
 rref vref vref_in 10
 
-.include analog.inc
+.include ../spice/regtap.spice
+.include codes.inc
+.include static.inc
 
 .control
 op
@@ -16,6 +19,7 @@ noise v(vout) vref dec 20 10 100k
 setplot noise2
 let vout_noise_uv = onoise_total * 1e6
 print vout_noise_uv
+rusage time totiter
 .endc
 
 .end

@@ -19,7 +19,7 @@ vddl vddl 0 {vddl}
 vref refsrc 0 1.2
 rref refsrc vref 10
 
-* static logic: trim 32, swap low, comparator off, power on
+* static logic: trim 64, swap low, comparator off, power on
 vlo losrc 0 0
 vhi hisrc 0 {vddl}
 rtrim0 losrc trim0 1k
@@ -27,7 +27,8 @@ rtrim1 losrc trim1 1k
 rtrim2 losrc trim2 1k
 rtrim3 losrc trim3 1k
 rtrim4 losrc trim4 1k
-rtrim5 hisrc trim5 1k
+rtrim5 losrc trim5 1k
+rtrim6 hisrc trim6 1k
 rswap losrc swap 1k
 rclk losrc cmpclk 1k
 rcmpen losrc cmpen 1k
@@ -78,7 +79,7 @@ rfine3 fine3src fine3 1k
 rfine4 losrc fine4 1k
 
 * channel and load
-xdut vdd vddl 0 vref vout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 fine0 fine1 fine2 fine3 fine4 trim0 trim1 trim2 trim3 trim4 trim5 swap cmpclk cmpen pwren cmpout supok regtap
+xdut vdd vddl 0 vref vout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 fine0 fine1 fine2 fine3 fine4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 swap cmpclk cmpen pwren cmpout supok regtap
 cl vout 0 50p
 
 .control

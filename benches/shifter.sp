@@ -2,6 +2,7 @@
 
 .param vdd=3.3 vddl=1.2
 .include ../spice/level_shifter.spice
+.include ../spice/level_shifter_single.spice
 
 * feed the supplies
 vsup vdd_src 0 {vdd}
@@ -18,19 +19,19 @@ rin1 in1_src in1 1k
 * assert the clamp for the last microsecond
 vclamp clamp_src 0 pwl(0 0 4u 0 4.005u {vdd})
 rclamp clamp_src clamp 1k
+vclampb clampb_src 0 pwl(0 {vdd} 4u {vdd} 4.005u 0)
+rclampb clampb_src clampb 1k
 
-xls0 vdd vddl 0 in0 clamp out0 outb0 level_shifter
-xls1 vdd vddl 0 in1 clamp out1 outb1 level_shifter
+xls0 vdd vddl 0 in0 clamp clampb out0 outb0 level_shifter
+xls1 vdd vddl 0 in1 clamp clampb out1 level_shifter_single
 
 * load each output with a tap switch gate and its wiring, estimated 20 fF
 xload0 0 out0 0 0 sg13_hv_nmos w=8u l=0.45u
 xloadb0 0 outb0 0 0 sg13_hv_nmos w=8u l=0.45u
 xload1 0 out1 0 0 sg13_hv_nmos w=8u l=0.45u
-xloadb1 0 outb1 0 0 sg13_hv_nmos w=8u l=0.45u
 cw0 out0 0 20f
 cwb0 outb0 0 20f
 cw1 out1 0 20f
-cwb1 outb1 0 20f
 
 .tran 1n 5u
 
@@ -47,11 +48,10 @@ cwb1 outb1 0 20f
 .meas tran high1 find v(out1) at=3.95u
 .meas tran low1 find v(out1) at=3.45u
 .meas tran lowb0 find v(outb0) at=3.45u
-.meas tran lowb1 find v(outb1) at=3.95u
 .meas tran clamp0 find v(out0) at=4.4u
 .meas tran clamp1 find v(out1) at=4.9u
 .meas tran clampb0 find v(outb0) at=4.4u
-.meas tran flips param='(min(high0, high1) > 0.9*vdd) * (max(max(low0, low1), max(lowb0, lowb1)) < 0.1*vdd)'
+.meas tran flips param='(min(high0, high1) > 0.9*vdd) * (max(max(low0, low1), lowb0) < 0.1*vdd)'
 .meas tran clamp_ok param='(max(clamp0, clamp1) < 0.1*vdd) * (clampb0 > 0.9*vdd)'
 
 * average the static current of both with the inputs steady

@@ -22,19 +22,21 @@ vin insrc 0 0.6
 rin insrc dac 300k
 cl out 0 50p
 
-* trim code 32, levels follow VDD
+* trim code 64, levels follow VDD
 rt0 0 t0 1k
 rt1 0 t1 1k
 rt2 0 t2 1k
 rt3 0 t3 1k
 rt4 0 t4 1k
-rt5 vdd t5 1k
+rt5 0 t5 1k
+rt6 vdd t6 1k
 rtb0 vdd tb0 1k
 rtb1 vdd tb1 1k
 rtb2 vdd tb2 1k
 rtb3 vdd tb3 1k
 rtb4 vdd tb4 1k
-rtb5 0 tb5 1k
+rtb5 vdd tb5 1k
+rtb6 0 tb6 1k
 
 * comparator idle, inputs at 1.2 V, clock low
 vcm cmsrc 0 1.2
@@ -48,7 +50,7 @@ rclk 0 clkh 1k
 vprobe ibuf ibufb 0
 
 xbias vdd 0 enh enhb ibuf itrim icmp bias
-xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 trimp trimn trim_dac
+xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibufb trimp trimn buffer
 xfb out fb 0 feedback
 xcmp vdd vddl 0 ina inb swaph swaphb clkh enh icmp cmpout comparator

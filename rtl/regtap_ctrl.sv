@@ -8,7 +8,7 @@ module regtap_ctrl (
     input  logic        cmp_out,
     output logic [31:0] sel,
     output logic [4:0]  fine,
-    output logic [5:0]  trim,
+    output logic [6:0]  trim,
     output logic        swap,
     output logic        cmp_clk,
     output logic        cmp_en,
@@ -21,6 +21,7 @@ module regtap_ctrl (
     localparam int ReadyCycles = 4;
     localparam logic [9:0] MidCode  = 10'd512;
     localparam logic [5:0] MidTrim  = 6'd32;
+    localparam logic [6:0] MidTrimHalf = {MidTrim, 1'b0};
 
     typedef enum logic [2:0] {
         Wait,
@@ -53,7 +54,6 @@ module regtap_ctrl (
     logic       strobe_phase;
     logic [5:0] trial;
     logic [5:0] result_a;
-    logic [9:0] code_reg;
     logic [2:0] ready_count;
 
     // trial bit for the current step
@@ -68,9 +68,12 @@ module regtap_ctrl (
     logic [5:0] decided;
     assign decided = keep_bit ? trial : trial & ~bit_mask;
 
-    // rounded average of the two searches
-    logic [6:0] sum;
-    assign sum = {1'b0, result_a} + {1'b0, trial} + 7'd1;
+    // average in half steps
+    // Each search ends half a step low on average, so A + B + 1 half steps
+    // lands in the middle of the interval that holds the crossing. The sum
+    // runs from 1 to 127 and cannot wrap.
+    logic [6:0] average;
+    assign average = {1'b0, result_a} + {1'b0, trial} + 7'd1;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -80,13 +83,14 @@ module regtap_ctrl (
             strobe_phase <= 1'b0;
             trial        <= MidTrim;
             result_a     <= '0;
-            trim         <= MidTrim;
+            trim         <= MidTrimHalf;
             swap         <= 1'b0;
             cmp_clk      <= 1'b0;
             cmp_en       <= 1'b0;
             pwr_en       <= 1'b0;
             cal_sat      <= 1'b0;
-            code_reg     <= MidCode;
+            sel          <= 32'd1 << MidCode[9:5];
+            fine         <= MidCode[4:0];
             ready_count  <= '0;
             ready        <= 1'b0;
         end else begin
@@ -122,14 +126,14 @@ module regtap_ctrl (
                                 swap      <= 1'b1;
                                 bit_index <= 3'd5;
                                 trial     <= MidTrim;
-                                trim      <= MidTrim;
+                                trim      <= MidTrimHalf;
                             end else begin
                                 trial <= decided;
                                 state <= Average;
                             end
                         end else begin
                             trial     <= decided | (bit_mask >> 1);
-                            trim      <= decided | (bit_mask >> 1);
+                            trim      <= {decided | (bit_mask >> 1), 1'b0};
                             bit_index <= bit_index - 1'b1;
                         end
                     end
@@ -137,7 +141,7 @@ module regtap_ctrl (
 
                 // apply the average and hand over to the user code
                 Average: begin
-                    trim    <= sum[6:1];
+                    trim    <= average;
                     cal_sat <= (result_a == 6'd0) || (result_a == 6'd63) ||
                                (trial == 6'd0) || (trial == 6'd63);
                     swap    <= 1'b0;
@@ -145,8 +149,10 @@ module regtap_ctrl (
                     state   <= Run;
                 end
 
+                // Register the decode, so that every select comes straight from a flop.
                 Run: begin
-                    code_reg <= code;
+                    sel  <= 32'd1 << code[9:5];
+                    fine <= code[4:0];
                     if (ready_count == ReadyCycles - 1) ready <= 1'b1;
                     else                                ready_count <= ready_count + 1'b1;
                 end
@@ -155,10 +161,5 @@ module regtap_ctrl (
             endcase
         end
     end
-
-    // coarse one-hot and fine code
-    assign sel = 32'd1 << code_reg[9:5];
-
-    assign fine = code_reg[4:0];
 
 endmodule

@@ -13,9 +13,16 @@ xpn nbias ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 * 15/8 NMOS mirrors: long, so their flicker current stays small against gm1
 xnb nbias nbias vss vss sg13_hv_nmos w=15u l=8u
 
+* tail bias taken from the NMOS side
+* The tail mirrors a copy of nbias, so it cannot conduct before the folded-cascode sinks do.
+* A tail fed from ibias came up first, pulled both folded nodes to VDD and sent VOUT to 2.8 V.
+* 15/8 against the nbias diode, 20/2 diode as the input mirror: 5 uA
+xnt ptail nbias vss vss sg13_hv_nmos w=15u l=8u
+xpt ptail ptail vdd vdd sg13_hv_pmos w=20u l=2u ng=2
+
 * input pair, PMOS for a common mode down to VSS
 * 48/2: 12 uA tail
-xtail tail ibias vdd vdd sg13_hv_pmos w=48u l=2u ng=4
+xtail tail ptail vdd vdd sg13_hv_pmos w=48u l=2u ng=4
 * 100/1: moderate inversion at 6 uA, large for offset and 1/f noise
 xinp trimn inp sp tail sg13_hv_pmos w=100u l=1u ng=4
 xinn trimp inn sn tail sg13_hv_pmos w=100u l=1u ng=4
@@ -78,9 +85,14 @@ xcc2 out trimn cap_cmim w=34u l=34u
 
 * power-down
 xoffb ibias enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xofft ptail enh vdd vdd sg13_hv_pmos w=1u l=0.5u
 xoffl lh enh vdd vdd sg13_hv_pmos w=1u l=0.5u
 xoffp gp enh vdd vdd sg13_hv_pmos w=1u l=0.5u
 xoffn nbias enb vss vss sg13_hv_nmos w=1u l=0.5u
 xoffg gn enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* discharge the load while powered down
+* 6/0.45: about 1 kohm at VDD 3.0 V, so 200 pF empties within 1 us
+xpull out enb vss vss sg13_hv_nmos w=6u l=0.45u
 
 .ends buffer

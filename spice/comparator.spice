@@ -63,6 +63,8 @@ xpsb1 nsb qa vdd vdd sg13_hv_pmos w=1u l=0.4u
 xpsb2 qbar q nsb vdd sg13_hv_pmos w=1u l=0.4u
 xnsb1 qbar qa vss vss sg13_hv_nmos w=0.5u l=0.45u
 xnsb2 qbar q vss vss sg13_hv_nmos w=0.5u l=0.45u
+* Clear the decision while disabled, so that the latch powers up in a state the circuit sets.
+xnclr q enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * shift down to vddl
 * 2/0.4: only 1.08 V of gate drive at slow_cold

@@ -1,14 +1,10 @@
-* level shifter, VDDL to VDD
+* level shifter, VDDL to VDD, both outputs
 
-.subckt level_shifter vdd vddl vss in clamp out outb
+.subckt level_shifter vdd vddl vss in clamp clampb out outb
 
 * invert the input on vddl
 xpin inb in vddl vddl sg13_hv_pmos w=1u l=0.4u
 xnin inb in vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* invert the clamp
-xpcl clampb clamp vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xncl clampb clamp vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * pull down either side
 * 2/0.45: beats the latch PMOS with 1.08 V of gate drive at mos_sf, 3.6 V, -40 C
@@ -16,6 +12,7 @@ xnset seta in vss vss sg13_hv_nmos w=2u l=0.45u
 xnrst nodeb inb vss vss sg13_hv_nmos w=2u l=0.45u
 
 * Open the set leg under clamp, so that a half-powered VDDL cannot fight the clamp.
+* clampb comes from the supply monitor, which inverts CLAMP once for every shifter.
 xnen nodea clampb seta vss sg13_hv_nmos w=3u l=0.45u
 xnclamp nodeb clamp vss vss sg13_hv_nmos w=1u l=0.45u
 

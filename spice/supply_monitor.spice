@@ -1,6 +1,6 @@
 * supply monitor
 
-.subckt supply_monitor vdd vddl vss vref supok clamp
+.subckt supply_monitor vdd vddl vss vref supok clamp clampb
 
 * generate the bias
 * 2/4 diode over 2.2 Mohm of rhigh: about 1 uA at 3.3 V, and it needs no start-up
@@ -155,6 +155,11 @@ xnvg vlgood vlow vss vss sg13_hv_nmos w=0.5u l=2u
 * drive the clamp of every level shifter
 xpcl clamp vlgood vdd vdd sg13_hv_pmos w=2u l=0.4u
 xncl clamp vlgood vss vss sg13_hv_nmos w=1u l=0.45u
+
+* invert the clamp once for every level shifter
+* 4/0.4 and 2/0.45: 48 set-leg gates of 3/0.45, about 0.6 pF, in about 10 ns
+xpclb clampb clamp vdd vdd sg13_hv_pmos w=4u l=0.4u
+xnclb clampb clamp vss vss sg13_hv_nmos w=2u l=0.45u
 
 * delay the release by about 5 us after VDDL is good
 * Restart on every VDDL dip, so that the logic is held in reset until VDDL has finished its rise and calibration runs again.

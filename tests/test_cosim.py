@@ -51,7 +51,7 @@ def run_channel(tmp_path, cmp_level):
 
 
 def trim_at(changes, time_us):
-    bits = [level_at(changes, f"trim{bit}_d", time_us) for bit in range(6)]
+    bits = [level_at(changes, f"trim{bit}_d", time_us) for bit in range(7)]
     assert "x" not in bits and "z" not in bits, bits
     return sum(int(level) << bit for bit, level in enumerate(bits))
 
@@ -72,9 +72,9 @@ def test_sequence_through_cosim(tmp_path, cmp_level):
     assert level_at(changes, "ready_d", 48.0) == "0"
     assert level_at(changes, "ready_d", 50.0) == "1"
 
-    # check a comparator stuck at either level: one search ends at 63, the other at 0
+    # check a comparator stuck at either level: one search ends at 63, the other at 0, so 64 half steps
     assert level_at(changes, "cal_sat_d", 54.0) == "1"
-    assert trim_at(changes, 54.0) == 32
+    assert trim_at(changes, 54.0) == 64
 
 
 def test_read_vcd_rejects_an_empty_dump(tmp_path):
