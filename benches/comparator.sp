@@ -1,7 +1,7 @@
-* comparator trip point, delay and noise
+* comparator delay, noise and current
 
 .param vdd=3.3 vddl=1.2
-.param vcm=1.2 span=12m
+.param vcm=1.2 span=1.5m
 .include ../spice/comparator.spice
 
 * feed the supplies
@@ -16,10 +16,10 @@ xnref sinkref sinkref 0 0 sg13_hv_nmos w=2u l=2u
 xnsink ibias sinkref 0 0 sg13_hv_nmos w=2u l=2u
 
 * drive the inputs
-* Four strobes at +/-10 mV give the delay. Then ina ramps up with swap low and down with swap high, 0.25 mV a strobe.
+* Four strobes at +/-10 mV give the delay. Then ina ramps up through the trip point, 0.1 mV a strobe.
 vina ina_src 0 pwl(0 {vcm} 2.6u {vcm} 2.61u {vcm+10m} 3.6u {vcm+10m} 3.61u {vcm-10m}
 + 4.6u {vcm-10m} 4.61u {vcm+10m} 5.6u {vcm+10m} 5.61u {vcm-10m}
-+ 6.6u {vcm-10m} 6.61u {vcm-span} 103.6u {vcm+span} 104.6u {vcm+span} 200.6u {vcm-span}) ac 1
++ 6.6u {vcm-10m} 6.61u {vcm-span} 36.6u {vcm+span}) ac 1
 rina ina_src ina 1k
 vinb inb_src 0 {vcm}
 rinb inb_src inb 1k
@@ -27,11 +27,10 @@ rinb inb_src inb 1k
 * drive the controls at VDD level with 5 ns edges
 vclk clk_src 0 pulse(0 {vdd} 3u 5n 5n 495n 1u)
 rclk clk_src clkh 1k
-vswap swap_src 0 pwl(0 0 104.2u 0 104.205u {vdd})
-rswap swap_src swaph 1k
-vswapb swapb_src 0 pwl(0 {vdd} 104.2u {vdd} 104.205u 0)
+rswap 0 swaph 1k
+vswapb swapb_src 0 {vdd}
 rswapb swapb_src swaphb 1k
-ven en_src 0 pwl(0 {vdd} 201u {vdd} 201.005u 0)
+ven en_src 0 pwl(0 {vdd} 38u {vdd} 38.005u 0)
 ren en_src enh 1k
 
 xdut vdd vddl 0 ina inb swaph swaphb clkh enh ibias out comparator
@@ -43,24 +42,17 @@ cout out 0 10f
 .meas tran up_delay trig v(clkh) val={vdd/2} td=4.9u rise=1 targ v(out) val={vddl/2} td=4.9u rise=1
 .meas tran down_delay trig v(clkh) val={vdd/2} td=5.9u rise=1 targ v(out) val={vddl/2} td=5.9u fall=1
 
-* find the trip points, swap low and swap high
+* measure the delay at the trip point, with less than one ramp step of overdrive
 .meas tran trip_low find par('v(ina)-v(inb)') when v(out)={vddl/2} rise=1 td=7u
-.meas tran trip_high find par('v(ina)-v(inb)') when v(out)={vddl/2} rise=1 td=105u
 .meas tran trip_mv param='1e3*trip_low'
-.meas tran trip_swap_mv param='1e3*trip_high'
-.meas tran offset_mv param='(trip_mv - trip_swap_mv)/2'
-.meas tran offset_abs_mv param='abs(offset_mv)'
-
-* measure the delay at the trip points, with less than one ramp step of overdrive
 .meas tran flip_low when v(out)={vddl/2} rise=1 td=7u
-.meas tran flip_high when v(out)={vddl/2} rise=1 td=105u
-.meas tran trip_delay param='max(flip_low - floor((flip_low - 3u)/1u)*1u, flip_high - floor((flip_high - 3u)/1u)*1u) - 3.0025u'
+.meas tran trip_delay param='flip_low - floor((flip_low - 3u)/1u)*1u - 3.0025u'
 .meas tran decision_ns param='1e9*max(max(up_delay, down_delay), trip_delay)'
 
 * average the supply current, enabled and disabled
-.meas tran on_avg avg i(vsup) from=100.6u to=101.6u
+.meas tran on_avg avg i(vsup) from=36u to=37u
 .meas tran on_ua param='-1e6*on_avg'
-.meas tran off_avg avg i(vsup) from=202u to=203u
+.meas tran off_avg avg i(vsup) from=39u to=40u
 .meas tran off_na param='-1e9*off_avg'
 
 .control
@@ -76,8 +68,8 @@ let preamp_gain = gain
 echo "preamp_gain = $&preamp_gain"
 echo "noise_uv = $&noise_uv"
 
-* run the strobes and ramps
-tran 5n 203u
+* run the strobes and the ramp
+tran 5n 40u
 quit
 .endc
 

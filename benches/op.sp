@@ -46,7 +46,7 @@ csupok supok 0 20f
 cload vout 0 50p
 
 .control
-save v(vout)
+save v(vout) v(vddl)
 
 * power up from the operating point with PWREN low
 tran 50n 20u
@@ -60,6 +60,8 @@ op
 let vout_op = v(vout)
 
 let lsb = 2.4 / 1024
+let vout_tran = tran1.vout_tran
+let vout_down = tran1.vout_down
 let op_error_lsb = abs(vout_op - vout_tran) / lsb
 print vout_op vout_tran vout_down op_error_lsb
 rusage time totiter

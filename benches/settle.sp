@@ -11,10 +11,8 @@
 .include ../spice/supply_monitor.spice
 .include ../spice/regtap.spice
 
-* supplies and reference: VDDL, VREF and the logic are present, VDD ramps in 1 us
-* The run starts from VDD at zero because the operating point of the whole channel does not converge.
-* Ramping VREF or VDDL as well stalls the transient on node vref at some corners.
-vdd vdd 0 pwl(0 0 1u {vdd})
+* supplies and reference, from the operating point at code 480
+vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vref refsrc 0 1.2
 rref refsrc vref 10
@@ -34,9 +32,9 @@ rclk losrc cmpclk 1k
 rcmpen losrc cmpen 1k
 rpwren hisrc pwren 1k
 
-* code 480 until 15 us, 544, back to 480 at 20 us, then 32 at 25 us and 1000 at 30 us
+* code 480 until 5 us, 544, back to 480 at 10 us, then 32 at 15 us and 1000 at 20 us
 rsel0 losrc sel0 1k
-vsel1 sel1src 0 pwl(0 0 25u 0 25.005u {vddl} 30u {vddl} 30.005u 0)
+vsel1 sel1src 0 pwl(0 0 15u 0 15.005u {vddl} 20u {vddl} 20.005u 0)
 rsel1 sel1src sel1 1k
 rsel2 losrc sel2 1k
 rsel3 losrc sel3 1k
@@ -51,10 +49,10 @@ rsel11 losrc sel11 1k
 rsel12 losrc sel12 1k
 rsel13 losrc sel13 1k
 rsel14 losrc sel14 1k
-vsel15 sel15src 0 pwl(0 {vddl} 15u {vddl} 15.005u 0 20u 0 20.005u {vddl} 25u {vddl} 25.005u 0)
+vsel15 sel15src 0 pwl(0 {vddl} 5u {vddl} 5.005u 0 10u 0 10.005u {vddl} 15u {vddl} 15.005u 0)
 rsel15 sel15src sel15 1k
 rsel16 losrc sel16 1k
-vsel17 sel17src 0 pwl(0 0 15u 0 15.005u {vddl} 20u {vddl} 20.005u 0)
+vsel17 sel17src 0 pwl(0 0 5u 0 5.005u {vddl} 10u {vddl} 10.005u 0)
 rsel17 sel17src sel17 1k
 rsel18 losrc sel18 1k
 rsel19 losrc sel19 1k
@@ -69,12 +67,12 @@ rsel27 losrc sel27 1k
 rsel28 losrc sel28 1k
 rsel29 losrc sel29 1k
 rsel30 losrc sel30 1k
-vsel31 sel31src 0 pwl(0 0 30u 0 30.005u {vddl})
+vsel31 sel31src 0 pwl(0 0 20u 0 20.005u {vddl})
 rsel31 sel31src sel31 1k
 rfine0 losrc fine0 1k
 rfine1 losrc fine1 1k
 rfine2 losrc fine2 1k
-vfine3 fine3src 0 pwl(0 0 30u 0 30.005u {vddl})
+vfine3 fine3src 0 pwl(0 0 20u 0 20.005u {vddl})
 rfine3 fine3src fine3 1k
 rfine4 losrc fine4 1k
 
@@ -84,30 +82,30 @@ cl vout 0 50p
 
 .control
 save v(vout)
-tran 20n 35u
+tran 20n 25u
 
 * final values at the end of each hold
-meas tran v480 find v(vout) at=14.9u
-meas tran v544 find v(vout) at=19.9u
-meas tran v480b find v(vout) at=24.9u
-meas tran v32 find v(vout) at=29.9u
-meas tran v1000 find v(vout) at=34.9u
+meas tran v480 find v(vout) at=4.9u
+meas tran v544 find v(vout) at=9.9u
+meas tran v480b find v(vout) at=14.9u
+meas tran v32 find v(vout) at=19.9u
+meas tran v1000 find v(vout) at=24.9u
 
 * last exit from 0.5 LSB of the final value
 let tol = 1.172e-3
 let err_up = abs(v(vout) - v544)
 let err_down = abs(v(vout) - v480b)
-meas tran tup when err_up=tol cross=last from=15u to=19.9u
-meas tran tdown when err_down=tol cross=last from=20u to=24.9u
-let settle_up_us = (tup - 15u)*1e6
-let settle_down_us = (tdown - 20u)*1e6
+meas tran tup when err_up=tol cross=last from=5u to=9.9u
+meas tran tdown when err_down=tol cross=last from=10u to=14.9u
+let settle_up_us = (tup - 5u)*1e6
+let settle_down_us = (tdown - 10u)*1e6
 let settle_us = max(settle_up_us, settle_down_us)
 
 * slew from 20 to 80 percent of the large step
 let v20 = v32 + 0.2*(v1000 - v32)
 let v80 = v32 + 0.8*(v1000 - v32)
-meas tran t20 when v(vout)=v20 rise=1 from=30u
-meas tran t80 when v(vout)=v80 rise=1 from=30u
+meas tran t20 when v(vout)=v20 rise=1 from=20u
+meas tran t80 when v(vout)=v80 rise=1 from=20u
 let slew_v_per_us = (v80 - v20)/(t80 - t20)/1e6
 
 echo "vout_480 = $&v480"
