@@ -8,7 +8,7 @@ out=build/crossed
 jobs=${JOBS:-2}
 benches=("$@")
 if [ ${#benches[@]} -eq 0 ]; then
-    benches=(shifter startup comparator loop trim monitor dnl)
+    benches=(shifter startup comparator offset loop trim monitor dnl)
 fi
 
 # run each bench at its rows' corners, two ngspice runs at a time

@@ -147,7 +147,7 @@ xnok2 vrefok cmp2 vss vss sg13_hv_nmos w=0.5u l=2u
 
 * detect VDDL at the NMOS threshold plus the overdrive for 0.15 uA
 xpdet vlow pb vdd vdd sg13_hv_pmos w=0.3u l=4u
-* 1.2/10: about 0.2 V of overdrive at 0.15 uA, trip 0.70 to 0.82 V over the corners
+* 1.2/10: about 0.2 V of overdrive at 0.15 uA, trip 0.70 to 0.90 V over the corners
 xndet vlow vddl vss vss sg13_hv_nmos w=1.2u l=10u
 xpvg vlgood vlow vdd vdd sg13_hv_pmos w=0.5u l=2u
 xnvg vlgood vlow vss vss sg13_hv_nmos w=0.5u l=2u
