@@ -35,6 +35,11 @@ $(LAYOUT): layout/string_dac.py
 channel: rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
+# run each block's bench at the crossed corners, results in build/crossed
+.PHONY: crossed
+crossed: $(LAYOUT)
+	crossed/run.sh
+
 # run the project's own tests
 test: rtl
 	$(PYTHON) -m pytest -q tests
