@@ -50,3 +50,14 @@ signoff: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# power-sequencing runs, every case at its corners, results in build/sequence
+SEQUENCE_VVP := $(BUILD)/rtl/regtap_cosim_random.vvp $(BUILD)/rtl/regtap_cosim_ready.vvp
+
+$(SEQUENCE_VVP): $(BUILD)/rtl/%.vvp: sim/%.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $< $(RTL)
+
+.PHONY: sequence
+sequence: $(COSIM) $(SEQUENCE_VVP) $(LAYOUT)
+	$(PYTHON) sequence/run.py $(CASES)

@@ -1,0 +1,442 @@
+Power sequencing
+================
+
+regtap must come up the same way whatever order VDD, VDDL, VREF and EN
+arrive in. The supply monitor holds SUPOK low until VDD, VDDL and VREF are all
+good, CLAMP holds every level shifter output low while VDDL is absent, and the
+logic restarts calibration whenever EN or SUPOK falls. While PWREN is low an
+NMOS of about 1 kohm holds VOUT at VSS. When PWREN rises, VOUT must approach
+1.2 V from below and stay within 50 mV above it until ready. The sequencing
+runs check this on the whole channel with the calibration logic in the loop.
+
+Testbench
+---------
+
+Each case is a plain ngspice deck in ``sequence/``. The decks instantiate the
+channel (``spice/regtap.spice``) through ``sequence/channel.inc``, which adds
+regtap_ctrl in d_cosim (Icarus), the adc and dac bridges, the sg13g2_buf_1
+drivers on VDDL and the load on VOUT (parameter ``cload``, 50 pF unless the
+run says otherwise). Every block is simulated from its schematic except
+string_dac, which is simulated from its extracted layout, so you need
+``make layout`` first (``make sequence`` does it for you).
+
+VDD and VDDL are driven through 10 ohm with 10 pF of decoupling, VREF through
+the 10 ohm of the bench reference, and the 1 MHz clock, EN and the code inputs
+through 1 kohm. The clock and EN also pass through an sg13g2_buf_1 on VDDL, so
+they stop while VDDL is absent. Each deck starts from the operating point of
+the channel in the first state of its case.
+
+The logic is built three ways, which differ only in the state of the flops at
+time zero:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Build
+     - Flops at time zero
+     - Used by
+   * - ``build/rtl/regtap_cosim.vvp`` (``sim/regtap_cosim.sv``)
+     - unknown until the first reset
+     - vdd_after_en, vdd_ramp_slow, vref_after_vdd, en_pulse_cal,
+       low_vdd_cal, op_vddl_absent
+   * - ``build/rtl/regtap_cosim_random.vvp`` (``sim/regtap_cosim_random.sv``)
+     - drawn from seed 1729: 19 of the 32 selects high, trim 76, PWREN low,
+       state Average, reset synchroniser at 10
+     - vddl_absent, vddl_after_vdd, vddl_dip
+   * - ``build/rtl/regtap_cosim_ready.vvp`` (``sim/regtap_cosim_ready.sv``)
+     - calibrated at trim 64, ready, code 1023
+     - en_pulse_ready
+
+Note that the dac bridges start low, so the channel's operating point always
+sees every logic output low, and the drawn or preset state reaches the level
+shifters 1 ns later.
+
+Running the cases
+-----------------
+
+Run every case at its corners and loads::
+
+   make sequence
+
+Run some cases, or single runs named case.corner.load::
+
+   make sequence CASES="vdd_after_en vddl_dip"
+   make sequence CASES=vdd_after_en.slow_cold.200p
+
+Two runs go at a time, each on one thread (``SEQUENCE_JOBS=1`` makes it one).
+A channel run takes 6 to 22 CPU minutes. Each run leaves its deck and log in
+``build/sequence/CASE.CORNER.LOAD/``, its printout in
+``build/sequence/CASE.CORNER.LOAD.txt``, and a line in
+``build/sequence/results.csv``, which holds every run on record. The target
+fails when a run fails or when a run of the list has no result yet.
+
+To run one case by hand:
+
+::
+
+   signoff sim sequence/sequence.toml vdd_after_en --corner slow_cold --at cload=200p
+
+``sequence/sequence.toml`` is used only for these runs. It has the corners of
+``signoff/regtap.limits.toml`` and the cells and simulator options of
+``signoff/regtap.toml``.
+
+Cases
+-----
+
+Every case prints ``vout_peak_v``, the highest VOUT from PWREN rising to
+ready, and the cases that calibrate print ``error_lsb``, VOUT at code 512 in
+the microsecond before ready, against 1.2 V. ``vout_peak_v`` must be at most
+1.25 V with 50 pF, and it is printed only at 10 and 200 pF. ``error_lsb`` must
+be within 3 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Case
+     - Sequence
+     - Also printed and checked
+   * - vdd_after_en
+     - EN high and VDDL up from the start, VDD from 2 us in 2 us.
+     - ``supok_us`` and ``ready_us`` from VDD at 90 %.
+   * - vdd_ramp_slow
+     - EN high, VDD from zero to its corner value over 100 us. This is the
+       ungated hang check: the bias must start and calibration must end.
+     - ``vdd_supok_v``, the VDD at which SUPOK rose; ``bias_start_us`` from
+       PWREN to 90 % of the bias core's gate voltage, at most 10 us.
+   * - vddl_absent
+     - VDD from 1 us in 2 us, VDDL held at zero, random flops.
+     - ``iref_ua`` (mean) and ``iref_peak_ua`` from VREF, at most 50 uA;
+       ``vout_v`` at most 50 mV; ``shifter_max_v``, the highest true output
+       of the 48 shifters from VDD at 1.5 V on, at most 0.1 V;
+       ``taps_on``, the most selects high at once, 0.
+   * - op_vddl_absent
+     - Operating point with VDD up and VDDL at zero.
+     - ``vout_v`` and ``iref_ua``; the operating point must converge.
+   * - vddl_after_vdd
+     - VDD from 1 us in 2 us, VDDL from 8 us in 2 us, random flops. The run
+       starts with both supplies at zero, because of op_vddl_absent.
+     - ``taps_max``, the most selects high at once over the run, at most 1;
+       ``iref_peak_ua``.
+   * - vddl_dip
+     - Every supply up, random flops, VDDL down to 0.4 V for 4 us at 12 us.
+     - ``ready_before``, ``supok_drops`` and ``ready_drops`` must be 1;
+       ``taps_after`` at most 1.
+   * - vref_after_vdd
+     - VDD, VDDL and EN up, VREF from 2 us in 2 us.
+     - ``vref_supok_v``, the VREF at which SUPOK rose.
+   * - en_pulse_cal
+     - EN high at 1 us, low for 1 us from 21 us, in search A.
+     - ``search_cut`` (a strobe came before the pulse) and ``pwren_drops``
+       must be 1; ``ready_us`` from EN rising again.
+   * - en_pulse_ready
+     - Calibrated at code 1023, EN low for 0.5 us at 8 us.
+     - ``vout_peak_v`` here runs from PWREN rising after the pulse to the
+       cycle before the logic loads code 1023, and ``error_lsb`` is the
+       midscale in that cycle; ``vout_restart_v``, VOUT when PWREN rises.
+   * - low_vdd_cal
+     - EN high, VDD from 2.70 V up 20 mV/us to 2.88 V, just past SUPOK
+       rising, then to 3.6 V in 2 us at 60 us.
+     - ``error_low_lsb`` at 2.88 V; ``error_lsb`` at 3.6 V with the same
+       trim; ``ready_before_raise`` and ``supok_held`` must be 1.
+
+Two short decks of the buffer, bias and trim DAC alone (no logic, no string)
+find where the start-up overshoot comes from. Each takes about 10 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Case
+     - Sequence
+     - Printed
+   * - buffer_vdd_late
+     - VDD from 2 us in 2 us with the buffer powered down, EN at 12.5 us,
+       as in vdd_after_en.
+     - ``peak_first``; the floating nodes ``pb_off``, ``trimp_off`` and
+       ``trimn_off`` just before EN; ``gp_first``, the lowest output PMOS
+       gate after EN.
+   * - buffer_restart
+     - VDD up, EN at 1 us, EN low from 20 to 23.5 us, as after a short EN
+       pulse.
+     - ``peak_first``, ``peak_restart``; pb, trimp and trimn at power-up
+       (``_start``), settled (``_on``) and after the power-down (``_off``).
+
+Results
+-------
+
+Every figure below comes from the schematic blocks with the extracted
+string. Each run is named case.corner.load, and its deck, log and printout are
+in ``build/sequence/`` under that name. A run passes when every check of its
+case in ``sequence/run.py`` holds. CPU s is ngspice's analysis time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 7 50 7 9
+
+   * - Case
+     - Corner
+     - Load
+     - Figures
+     - Result
+     - CPU s
+   * - vdd_after_en
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 3.071, ``error_lsb`` -0.257, ``supok_us`` 3.781, ``ready_us`` 50.7, ``trim_code`` 63
+     - fail
+     - 846
+   * - vdd_after_en
+     - slow_cold
+     - 50 pF
+     - ``vout_peak_v`` 2.84, ``error_lsb`` -0.245, ``supok_us`` 5.852, ``ready_us`` 52.5, ``trim_code`` 63
+     - fail
+     - 1048
+   * - vdd_ramp_slow
+     - slow_cold
+     - 50 pF
+     - ``vout_peak_v`` 2.795, ``error_lsb`` -0.245, ``vdd_supok_v`` 2.851, ``bias_start_us`` 0.661, ``ready_us`` 46.5
+     - fail
+     - 1566
+   * - vddl_absent
+     - fast_hot
+     - 50 pF
+     - ``iref_ua`` 40.9, ``iref_peak_ua`` 40.9, ``vout_v`` 0.00181, ``shifter_max_v`` 0.000104, ``taps_on`` 0
+     - pass
+     - 71
+   * - op_vddl_absent
+     - typical
+     - 50 pF
+     - operating point does not converge
+     - fail
+     - 61
+   * - vddl_after_vdd
+     - typical
+     - 50 pF
+     - signoff sim exit 1
+     - fail
+     - 67
+   * - vddl_dip
+     - typical
+     - 50 pF
+     - ``ready_before`` 0, SUPOK 4.5 uV during the dip, back at 22.4 us; transient stopped at 24.5 us (time step too small on ``xdut.xmon.vddokb``)
+     - fail
+     - 383
+   * - vref_after_vdd
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 1.218, ``error_lsb`` -0.257, ``vref_supok_v`` 0.999, ``ready_us`` 46.7
+     - pass
+     - 922
+   * - en_pulse_cal
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 1.581, ``error_lsb`` -0.257, ``search_cut`` 1, ``pwren_drops`` 1, ``ready_us`` 46.5
+     - fail
+     - 1323
+   * - en_pulse_ready
+     - slow_cold
+     - 200 pF
+     - ``vout_peak_v`` 2.781, ``vout_restart_v`` 1.56e-05, ``error_lsb`` 2.045, ``ready_before`` 1, ``pwren_drops`` 1, ``ready_us`` 46.0
+     - pass
+     - 1084
+   * - buffer_restart
+     - typical
+     - 50 pF
+     - ``peak_first`` 1.202, ``peak_restart`` 1.609, ``pb_on`` 2.873, ``pb_off`` 1.714, ``trimp_off`` 1.054, ``trimn_off`` 0.471, ``gp_restart`` 1.956
+     - fail
+     - 11
+   * - buffer_restart
+     - slow_cold
+     - 50 pF
+     - ``peak_first`` 1.2, ``peak_restart`` 1.847, ``pb_on`` 2.555, ``pb_off`` 1.387, ``trimp_off`` 1.215, ``trimn_off`` 0.315, ``gp_restart`` 1.436
+     - fail
+     - 11
+   * - buffer_restart
+     - fast_hot
+     - 50 pF
+     - ``peak_first`` 1.233, ``peak_restart`` 1.2, ``pb_on`` 3.233, ``pb_off`` 2.169, ``trimp_off`` 0.823, ``trimn_off`` 0.696, ``gp_restart`` 2.408
+     - pass
+     - 8
+   * - buffer_restart
+     - slow_hot
+     - 50 pF
+     - ``peak_first`` 1.2, ``peak_restart`` 1.2, ``pb_on`` 2.656, ``pb_off`` 1.5, ``trimp_off`` 0.917, ``trimn_off`` 0.534, ``gp_restart`` 1.736
+     - pass
+     - 8
+   * - buffer_restart
+     - slow_cold
+     - 200 pF
+     - ``peak_first`` 1.2, ``peak_restart`` 1.923, ``pb_on`` 2.555, ``pb_off`` 1.38, ``trimp_off`` 1.215, ``trimn_off`` 0.192, ``gp_restart`` 0.678
+     - pass
+     - 10
+   * - buffer_vdd_late
+     - typical
+     - 50 pF
+     - ``peak_first`` 3.07, ``pb_off`` 0.049, ``trimp_off`` 0.307, ``trimn_off`` 0.062, ``gp_first`` 1.515
+     - fail
+     - 7
+   * - buffer_vdd_late
+     - slow_cold
+     - 50 pF
+     - ``peak_first`` 2.838, ``pb_off`` 0.041, ``trimp_off`` 0.385, ``trimn_off`` 0.049, ``gp_first`` 1.077
+     - fail
+     - 9
+   * - buffer_vdd_late
+     - fast_hot
+     - 50 pF
+     - ``peak_first`` 3.095, ``pb_off`` 0.099, ``trimp_off`` 0.372, ``trimn_off`` 0.051, ``gp_first`` 2.169
+     - fail
+     - 7
+   * - buffer_vdd_late
+     - slow_hot
+     - 50 pF
+     - ``peak_first`` 2.632, ``pb_off`` 0.05, ``trimp_off`` 0.298, ``trimn_off`` 0.051, ``gp_first`` 1.559
+     - fail
+     - 7
+
+The supply monitor, the clamp and the restart logic behave as intended in
+every run that got that far. SUPOK rose at 2.851 V on the slow ramp and at a
+VREF of 1.0 V, the bias started 0.66 us after PWREN, every calibration ended
+within 0.26 LSB of 1.2 V (2.0 LSB in en_pulse_ready at 200 pF, measured
+during the restart's settling), and with VDDL absent the reference current
+stayed at the string's own 37.5 uA (40.9 uA at fast_hot) with no select high.
+VREF rising after VDD ran to the end at typical, so the stall on node vref
+seen in the first cut did not recur there. The runs fail on VOUT, which
+overshoots whenever the buffer starts from anything but its operating point.
+
+Failures
+--------
+
+Start-up overshoot after VDD comes up with the buffer off
+   vdd_after_en at slow_cold reached 2.840 V, 0.9 us after PWREN rose, and
+   vdd_ramp_slow at slow_cold 2.795 V. The buffer alone (buffer_vdd_late)
+   reached 2.63 to 3.10 V at all four corners. While PWREN is low nothing
+   holds the buffer's PMOS mirror node ``xbuf.pb`` or the folded nodes
+   ``trimp`` and ``trimn``. xoffl turns xp3 and xp4 off, and the sinks, the
+   tail and the trim currents are off. After VDD has come up they stay near
+   VSS (pb 0.04 to 0.10 V). When PWREN rises, the output PMOS gate ``gp``
+   follows pb through the cascode xp6 (1.08 V at slow_cold, against 1.79 V
+   from a settled start), so xpo turns fully on and VOUT runs towards VDD
+   before the loop takes over. The calibration and channel decks start from
+   the operating point, where leakage has set pb to 1.8 to 3.6 V, which is
+   why their overshoot rows pass while this case fails.
+
+Restart overshoot after a short power-down
+   en_pulse_cal at typical reached 1.581 V, 0.8 us after PWREN rose again at
+   24.5 us. The buffer alone (buffer_restart) reached 1.609 V at typical,
+   1.847 V at slow_cold and 1.923 V at slow_cold with 200 pF, and stayed at
+   1.200 V at fast_hot and slow_hot. When PWREN falls, the pull-down
+   empties VOUT within about 0.2 us, and the Miller capacitors xcc1 (VOUT to
+   pb) and xcc2 (VOUT to trimn) carry the step into the floating nodes: pb
+   falls from 2.87 to 1.71 V at typical (2.56 to 1.39 V at slow_cold) and
+   stays there until PWREN returns. The restart then overshoots by the same
+   path as above.
+
+   Both overshoots come from the buffer (spice/buffer.spice). Giving pa, pb,
+   trimp and trimn a defined level while ENH is low (pa and pb to VDD, trimp
+   and trimn to VSS, as xoffl and xoffg do for their nodes), or holding VOUT
+   with the pull-down until the bias has settled, is the likely fix. The
+   two buffer decks show the effect of a change in about 10 s each. Neither
+   change has been tried here.
+
+Operating point with VDDL absent
+   With VDD up and VDDL at zero the channel's operating point does not
+   converge at typical (op_vddl_absent). Gmin stepping, source stepping and
+   the transient operating point all fail, and every node voltage ends as
+   nan, so the run does not show which node stops it. An operating point of
+   a system that brings VDD up before VDDL meets the same failure, which is
+   why vddl_after_vdd starts with both supplies at zero.
+
+Transient stops after a VDDL dip
+   In vddl_dip at typical, SUPOK fell during the dip (4.5 uV) and rose again
+   at 22.4 us, and PWREN rose at 24.5 us. At that moment the transient
+   stopped with a time step too small (1.25e-19 s) on node
+   ``xdut.xmon.vddokb`` in the supply monitor, so the second calibration was
+   not simulated. The cause is not found yet. Note also that ready was still
+   low at 11 to 12 us, so in this run the dip did not come after ready as
+   planned. The draw left the reset synchroniser at 10, which shifts a 0 to
+   its output at the first clock edge and resets the logic, so calibration
+   started from the beginning. The deck needs its dip moved after the first
+   ready (about 55 us), which makes the run about twice as long.
+
+Runs not made
+-------------
+
+A whole-channel run costs 14 to 26 CPU minutes on this machine, so the list
+below was not run in the time available. Each stays in ``sequence/run.py``,
+and ``make sequence`` fails until it has a result. Once the buffer is
+changed, rerun vdd_after_en, vdd_ramp_slow, en_pulse_cal and en_pulse_ready
+first, with the 10 and 200 pF loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Corner
+     - Load
+   * - vdd_after_en
+     - slow_cold
+     - 10 pF
+   * - vdd_after_en
+     - slow_cold
+     - 200 pF
+   * - vdd_ramp_slow
+     - typical
+     - 50 pF
+   * - vdd_ramp_slow
+     - slow_cold
+     - 10 pF
+   * - vdd_ramp_slow
+     - slow_cold
+     - 200 pF
+   * - vddl_absent
+     - typical
+     - 50 pF
+   * - op_vddl_absent
+     - slow_cold
+     - 50 pF
+   * - op_vddl_absent
+     - fast_hot
+     - 50 pF
+   * - vddl_after_vdd
+     - slow_cold
+     - 10 pF
+   * - vddl_after_vdd
+     - slow_cold
+     - 50 pF
+   * - vddl_after_vdd
+     - slow_cold
+     - 200 pF
+   * - vddl_dip
+     - slow_cold
+     - 50 pF
+   * - vref_after_vdd
+     - slow_cold
+     - 10 pF
+   * - vref_after_vdd
+     - slow_cold
+     - 50 pF
+   * - vref_after_vdd
+     - slow_cold
+     - 200 pF
+   * - en_pulse_cal
+     - slow_cold
+     - 50 pF
+   * - en_pulse_ready
+     - typical
+     - 50 pF
+   * - en_pulse_ready
+     - typical
+     - 200 pF
+   * - en_pulse_ready
+     - slow_cold
+     - 50 pF
+   * - low_vdd_cal
+     - typical
+     - 50 pF
+   * - low_vdd_cal
+     - slow_cold
+     - 50 pF
