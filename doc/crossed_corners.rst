@@ -176,7 +176,7 @@ corners where the testbench ran.
    * - startup
      - ``start_us``
      - <= 10 us
-     - 1.10 us (0.83 to 1.10)
+     - 1.14 us (0.86 to 1.14)
      - fs_hot
      - met, after the bias mend below
    * - loop
@@ -298,11 +298,16 @@ Bias start-up stalled at slow_cold_vmax
    did not cure it. The start-up pull-up was two 0.5/50 PMOS with their
    gates on ENHB, so the EN edge formed the channel of two 25 um2 gates
    within a few nanoseconds and the quasi-static model put that charge on
-   the kick node at once. A short 0.5/0.4 PMOS on ENHB now switches the
-   pull-up, and the long devices keep their gates at VSS. The pull-up
-   current while enabled is unchanged. The testbench then passes at all
-   eight of those supplies and at all nine crossed corners. At the locked
-   corners the start-up time stays at 0.88 to 1.13 us.
+   the kick node at once. A 0.5/4 PMOS on ENHB now switches the pull-up,
+   and the long devices keep their gates at VSS. The pull-up current while
+   enabled is unchanged. The testbench then passes at all eight of those
+   supplies and at all nine crossed corners. A 0.5/0.4 switch was tried
+   first and stopped the ``op`` testbench of ``signoff/regtap.toml`` at
+   fast_hot, on its PWREN edge. The longer switch turns on more slowly, and
+   with it that testbench (with 10 pF at its VREF pin) passes at all four
+   locked corners. At the locked
+   corners the start-up time moves from
+   0.88 to 1.13 us to 0.92 to 1.17 us, against the 10 us row.
 
 Comparator testbench stopped at fs_cold
    The ``comparator`` testbench stopped with a time step too small at 32.5 us,

@@ -20,9 +20,10 @@ xoutcmp icmp g1 vss vss sg13_hv_nmos w=100u l=2u ng=10
 
 * start-up
 * two 0.5/50 in series: a few hundred nA of pull-up while enabled
-* Switch the pull-up with a short PMOS and keep the long gates at VSS. With the long gates on ENHB,
+* Switch the pull-up with a 0.5/4 PMOS and keep the long gates at VSS. With the long gates on ENHB,
 * their channel charge reached the kick node within the EN edge and stopped the transient at ss, -40 C above 3.0 V.
-xsupsw suptop enhb vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+* A 0.5/0.4 switch moved the stop to the op testbench at fast_hot.
+xsupsw suptop enhb vdd vdd sg13_hv_pmos w=0.5u l=4u
 xsup1 kicktop vss suptop vdd sg13_hv_pmos w=0.5u l=50u
 xsup2 kick vss kicktop vdd sg13_hv_pmos w=0.5u l=50u
 * 50/2 sense overpowers the pull-up once the core runs
