@@ -305,9 +305,8 @@ Bias start-up stalled at slow_cold_vmax
    first and stopped the ``op`` testbench of ``signoff/regtap.toml`` at
    fast_hot, on its PWREN edge. The longer switch turns on more slowly, and
    with it that testbench (with 10 pF at its VREF pin) passes at all four
-   locked corners. At the locked
-   corners the start-up time moves from
-   0.88 to 1.13 us to 0.92 to 1.17 us, against the 10 us row.
+   locked corners. At the locked corners the start-up time moves from 0.88
+   to 1.13 us to 0.92 to 1.17 us, against the 10 us row.
 
 Comparator testbench stopped at fs_cold
    The ``comparator`` testbench stopped with a time step too small at 32.5 us,
