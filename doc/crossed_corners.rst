@@ -161,8 +161,11 @@ command that ``crossed/run.sh`` issues, run one testbench at a time rather
 than as one ``make crossed``. Every figure is from the schematic, except that
 ``dnl`` simulates the extracted ``string_dac`` layout with every other block
 from its schematic. The ``trim`` runs used the testbench with 10 pF at its
-VREF pin, and the ``dnl`` runs the one without it. Worst is the worst over the
-corners where the testbench ran.
+VREF pin, and the ``dnl`` runs the one without it. The ``loop``, ``trim``
+and ``dnl`` runs were made before the bias start-up switch described below.
+The switch only adds a series device to the start-up pull-up, and the ``op``
+testbench gives the same VOUT with and without it. Worst is the worst over
+the corners where the testbench ran.
 
 .. list-table::
    :header-rows: 1
