@@ -10,6 +10,11 @@ rsup vdd_src vdd 10
 vlog vddl_src 0 {vddl}
 rlog vddl_src vddl 10
 
+* decouple the supplies, estimated 10 pF of wiring and neighbouring blocks each
+* Without them a strobe edge stopped the run with a time step too small on vdd at fs, -40 C.
+cdecvdd vdd 0 10p
+cdecvddl vddl 0 10p
+
 * sink 5 uA from ibias, as the bias block does
 iref 0 sinkref 5u
 xnref sinkref sinkref 0 0 sg13_hv_nmos w=2u l=2u

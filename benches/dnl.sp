@@ -1,11 +1,12 @@
 regtap boundary DNL
 .param vdd=3.3 vddl=1.2 trim=64 cmpen=0 hold=5u
 
-* supplies and bench reference
+* supplies and bench reference, decoupled with 10 pF at the pin
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vref vref 0 1.2
 rref vref vref_in 10
+cref vref_in 0 10p
 
 * step through both codes of every coarse boundary, then code 1023, each held for {hold}
 * Point 2k - 1 is code 32k and point 2k is code 32k + 31, so the fine inputs all go low on odd points.

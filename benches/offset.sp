@@ -9,6 +9,11 @@ rsup vdd_src vdd 10
 vlog vddl_src 0 {vddl}
 rlog vddl_src vddl 10
 
+* decouple the supplies, estimated 10 pF of wiring and neighbouring blocks each
+* Without them a strobe edge stopped the run with a time step too small on vdd at fs, -40 C.
+cdecvdd vdd 0 10p
+cdecvddl vddl 0 10p
+
 * sink 5 uA from ibias, as the bias block does
 iref 0 sinkref 5u
 xnref sinkref sinkref 0 0 sg13_hv_nmos w=2u l=2u
@@ -71,6 +76,13 @@ while decision lt 20
   alter vina dc = $&level
   resume
   let decision = decision + 1
+
+  * stop if the transient aborted, because a later resume would start it again from zero
+  let now = time[length(time) - 1]
+  if now lt 2.4e-6 + 1e-6 * decision - (decision eq 20) * 0.95e-6
+    echo "offset: the transient stopped at $&now s"
+    quit 1
+  end
 end
 let trip_swap = (low + high) / 2
 

@@ -11,11 +11,12 @@
 .include ../spice/supply_monitor.spice
 .include ../spice/regtap.spice
 
-* supplies and reference, from the operating point at code 480
+* supplies and reference, decoupled with 10 pF at the pin, from the operating point at code 480
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vref refsrc 0 1.2
 rref refsrc vref 10
+cref vref 0 10p
 
 * static logic: trim 64, swap low, comparator off, power on
 vlo losrc 0 0

@@ -1,11 +1,12 @@
 regtap offset trim at its carries
 .param vdd=3.3 vddl=1.2 code=512
 
-* supplies and bench reference
+* supplies and bench reference, decoupled with 10 pF at the pin
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vref vref 0 1.2
 rref vref vref_in 10
+cref vref_in 0 10p
 
 .include ../spice/regtap.spice
 .include codes.inc

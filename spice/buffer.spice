@@ -91,8 +91,21 @@ xoffp gp enh vdd vdd sg13_hv_pmos w=1u l=0.5u
 xoffn nbias enb vss vss sg13_hv_nmos w=1u l=0.5u
 xoffg gn enb vss vss sg13_hv_nmos w=1u l=0.5u
 
-* discharge the load while powered down
+* hold the output stage off until the bias has settled
+* hold is pulled to VDD while disabled and discharged by a copy of the sink bias once enabled.
+* Released on nbias alone, the output PMOS turned fully on whenever the folded-cascode
+* nodes had floated low, as with VDD rising after EN, and VOUT reached 3.07 V.
+* 0.5/8 at about 0.17 uA into 0.5 pF: release 4 to 7 us after the bias is up
+xholdup hold enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xholddn hold nbias vss vss sg13_hv_nmos w=0.5u l=8u
+xchold hold vss cap_cmim w=18u l=18u
+* 0.5/2 inverter: the slow ramp on hold draws little crossing current
+xholdp holdb hold vdd vdd sg13_hv_pmos w=0.5u l=2u
+xholdn holdb hold vss vss sg13_hv_nmos w=0.5u l=2u
+xgpup gp holdb vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* discharge the load while powered down or held
 * 6/0.45: about 1 kohm at VDD 3.0 V, so 200 pF empties within 1 us
-xpull out enb vss vss sg13_hv_nmos w=6u l=0.45u
+xpull out hold vss vss sg13_hv_nmos w=6u l=0.45u
 
 .ends buffer
