@@ -115,3 +115,129 @@ Second review
        SUPOK also waits for VREF.
      - ``benches/monitor.sp`` prints the thresholds; calibrating at the lowest
        threshold and then raising VDD to 3.6 V is open
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and benches, and some of its runs were
+repeated. Each failing case is listed with its fix and the run that covers
+it. Figures are from the sign-off run named in the README, with schematic
+blocks and the extracted string, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The sign-off took 428 CPU minutes, so it could not finish on a
+       2-core machine within CI's time.
+     - high
+     - Fewer idle devices (one CLAMP inverter for every shifter, no
+       complementary output where it is unused, one device for each trim
+       bit), decks that start from the operating point, the searches of the
+       calibration bench run in its control block on the transistor channel,
+       and xtrtol=7 in the channel bench with the logic in d_cosim.
+       ``doc/signoff_cost.rst`` gives the cost of each bench.
+     - CPU minutes printed by ``.ci/run`` and recorded in
+       ``doc/signoff_cost.rst``
+   * - C2
+     - Both searches end half a step low, and the 6-bit average landed on
+       the lower end of the crossing's interval, so every sample at
+       slow_cold ended below 1.2 V.
+     - medium
+     - A seventh trim bit of half a step, loaded only by the average
+       A + B + 1 in half steps. The searches drive trim[6:1] with trim[0]
+       low.
+     - calibration bench prints ``error_signed_lsb``; logic bench cases come
+       with the logic bench
+   * - C3
+     - The operating point of the whole channel did not converge, so every
+       channel bench ramped VDD from zero under uic.
+     - medium
+     - KLU gave up on a singular matrix, and the powered-down channel had
+       floating nodes. The benches use Sparse with 1 Tohm from every node to
+       ground, and the comparator's output latch is cleared while it is
+       disabled. Every whole-channel bench starts from its operating point.
+     - own row ``op_agreement`` (``benches/op.sp``)
+   * - C4
+     - The dnl and noise benches drove the tap, tree and trim gates from
+       behavioural sources, which stood in for the level shifters.
+     - medium
+     - Both benches drive the shifters' inputs at VDDL through 1 kohm and
+       keep the whole channel in the path. The dnl bench holds each code in a
+       transient, because DC sweeps through the shifters fell back to gmin
+       stepping at every point.
+     - dnl and noise rows
+   * - C5
+     - The loop gain was taken only with VOUT at 2.4 V.
+     - low
+     - The loop bench also runs with VOUT at 0.075 and 1.2 V, at 10 and
+       200 pF.
+     - own row ``phase_margin_levels``
+   * - C6
+     - The coarse decode was combinational on the code register and could
+       pulse a third segment for a gate delay.
+     - low
+     - sel and fine are registers loaded from the code in the run state.
+     - the logic bench checks one-hot after every edge when it is built
+   * - C7
+     - VOUT overshot to 2.80 V for about 0.8 us when PWREN rose at
+       slow_cold.
+     - high
+     - The tail is mirrored from a copy of nbias, so it cannot conduct
+       before the folded-cascode sinks, and an NMOS of about 1 kohm pulls
+       VOUT to VSS while PWREN is low.
+     - own rows ``calibration_overshoot`` (every sample) and
+       ``channel_overshoot``; the sequencing runs print it too
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The first fix for C2, (A + B + 2) >> 1, wraps to 0 when A = B = 63
+       and only moves the bias for even A + B.
+     - high
+     - The half-step seventh bit with A + B + 1, whose sum runs from 1 to
+       127.
+     - logic bench cases at both saturated ends and with A = B, when it is
+       built
+   * - P2
+     - With PWREN low VOUT discharged only through 80 kohm, so a short EN
+       pulse from code 1023 left VOUT near 2 V when the buffer restarted.
+     - medium
+     - The NMOS pull-down of about 1 kohm on VOUT while PWREN is low.
+     - ``make sequence``, EN pulse after ready at 50 and 200 pF
+   * - P3
+     - The cost table left out the faults and put the channel at 4 minutes.
+     - medium
+     - A budget of 180 CPU minutes with the faults, each fault aimed at its
+       shortest bench.
+     - ``doc/signoff_cost.rst``
+   * - P4
+     - The drawn string had no locked limits.
+     - medium
+     - ``signoff/string_dac.toml`` includes the locked
+       ``string_dac.limits.toml`` and runs DRC, LVS, extraction and the
+       string's own boundary DNL with 4 samples at each corner.
+     - ``signoff run signoff/string_dac.toml``
+   * - P5
+     - At 200 pF the loop's own overshoot after slew reaches 40 to 77 mV
+       above 1.2 V.
+     - medium
+     - The 50 mV bound is held at 50 pF. At 10 and 200 pF the highest VOUT
+       is printed by the sequencing runs.
+     - ``make sequence``

@@ -23,11 +23,19 @@ Unknown clock edges from the input bridge
 
 Whole-chip operating point fails
    The operating point of the whole channel did not converge, and its
-   transient fallback ran for over five minutes. With the logic in d_cosim it
-   is also solved again at every logic change. The whole-channel transients now
-   start from zero (``uic``) with VDD ramped in 2 us. The DC testbenches (dnl,
-   noise) drive the analog path alone, string, buffer, feedback, trim DAC and
-   bias, which converges.
+   transient fallback ran for over five minutes, so the first cut started
+   every whole-channel transient from zero (``uic``) with VDD ramped in 2 us.
+   Two causes were found. KLU reported a singular matrix at its first
+   iteration, on the node between two series NMOS that are both off in the
+   supply monitor's NAND, and gave up. With PWREN low, every gmin and source
+   stepping also failed on the floating nodes of the powered-down bias, buffer
+   and comparator. The decks now use Sparse 1.3, and ``rshunt=1e12`` in the
+   sign-off options puts 1 Tohm from every node to ground, which moves no
+   figure (1.2 pA on a 31 nA fine string). The operating point converges
+   powered up and powered down, and it agrees with a power-up transient within
+   0.001 LSB at midscale (``op`` bench). The comparator's output latch had no
+   defined state at power-up, so it is now cleared while the comparator is
+   disabled.
 
 Supply ramp stalls on the reference node
    With VREF or VDDL ramped together with VDD, the transient stopped with a
@@ -38,13 +46,43 @@ Supply ramp stalls on the reference node
 
 Slow code sweep for DNL
    Sixty-three operating points with a reset between them took 8 minutes. The
-   code is now a voltage that behavioural sources decode into the switch
-   controls, and one DC sweep of all 1024 codes takes under a minute. A first
-   decode with ``==`` in the behavioural sources selected no segment for some
-   codes, so the coarse decode compares against the segment's window.
+   first cut's DC sweep instead drove the tap, tree and trim gates from
+   behavioural sources, which stood in for the level shifters. With the
+   shifters in the path, every DC point where a shifter flips fell back to
+   gmin stepping (about 3,000 iterations, 30 s a point), although the shifters
+   and the string alone, and the buffer alone, each swept in a few seconds.
+   Neither KLU, pivrel=0.1, gmin=1e-10 nor 500 iterations a point removed the
+   fallback. The dnl bench is now a transient from the operating point that
+   holds each of the 63 codes for 5 us and reads VOUT at the end of each hold.
+   At typical it agrees with a DC sweep of the analog path within 0.0003 LSB
+   at boundary 1. It costs about 150 timepoints a code, so it is the second
+   most expensive bench after the channel.
+
+Measures that read zero
+   ``meas avg`` over a window that held no timepoint returned 0 instead of
+   failing. The held-code benches (dnl, trim) use ``find ... at=`` at the end
+   of each hold.
+
+Trim sweep stalled on the DAC node
+   A trim sweep of the buffer driven from a 300 kohm Thevenin source stopped
+   with a time step too small on node dac at a trim edge, with and without
+   200 fF on the node, in Gear and in trapezoidal integration. The trim bench
+   now runs on the whole channel at midscale, through the carries of the seven
+   bits.
 
 Buffer
 ------
+
+VOUT overshoot at power-up
+   When PWREN rose, the input pair's tail, mirrored from ibias, conducted
+   before the folded-cascode sinks on nbias had charged their long gates. Both
+   folded nodes rose to VDD, the class-AB stage turned its PMOS fully on, and
+   VOUT overshot to 2.80 V for about 0.8 us at slow_cold. The tail is now
+   mirrored from a copy of nbias through its own PMOS diode, so it cannot
+   conduct before the sinks do, and an NMOS of about 1 kohm pulls VOUT to VSS
+   while PWREN is low. VOUT now approaches 1.2 V from below, with a highest
+   value of 1.2001 to 1.2003 V in the calibration and channel benches at
+   typical and slow_cold.
 
 Slew too low for the bandwidth
    With an undegenerated input pair, 0.5 MHz of loop bandwidth needed about
@@ -84,6 +122,25 @@ Start-up pull-up too strong, sense too weak
 Transient stalled on the kick node
    The EN edge at slow_cold stopped with a time step too small on the kick
    node. 40 fF of MIM on that node fixed it.
+
+Calibration
+-----------
+
+Average biased half a step low
+   Both searches keep a bit while VOUT is below VREF, so each ends half a step
+   low, and the 6-bit average (A + B + 1) >> 1 landed on the lower end of the
+   crossing's interval whenever A + B was even. A seventh trim bit of half a
+   step is now loaded only by the average, which is A + B + 1 in half steps.
+
+Calibration sample too slow
+   One sample of the first cut took 458 s. Most of it came from the logic in
+   d_cosim (its XSPICE devices lower trtol to 1) and from idle devices. The
+   calibration bench now runs the two searches in its control block, pausing
+   the transient at each decision edge with ``stop when time =`` and
+   ``resume``, on the same transistor channel, and takes about 190 s.
+   Every comparator strobe edge still costs about 100 timepoints. Raising
+   trtol to 10 stopped the run with a time step too small on vref_in, so the
+   default was kept.
 
 Comparator
 ----------
