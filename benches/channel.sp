@@ -1,12 +1,13 @@
 regtap channel: calibration and code tracking
 .param vdd=3.3 vddl=1.2
 
-* supplies and bench reference, up from the start
+* supplies and bench reference, decoupled with 10 pF at the pin, up from the start
 * The run starts from the operating point with EN low, where the logic holds its reset state.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vref vref 0 1.2
 rref vref vref_in 10
+cref vref_in 0 10p
 
 * 1 MHz clock and enable through 1 kohm
 vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
