@@ -65,15 +65,14 @@ Run some cases, or single runs named case.corner.load::
    make sequence CASES=vdd_after_en.slow_cold.200p
 
 Two runs go at a time, each on one thread (``SEQUENCE_JOBS=1`` makes it one).
-A channel run takes 6 to 22 CPU minutes. Each run leaves its deck and log in
-``build/sequence/CASE.CORNER.LOAD/``, its printout in
+A whole-channel run takes 14 to 26 CPU minutes, and a buffer deck about 10 s.
+Each run leaves its deck and log in ``build/sequence/CASE.CORNER.LOAD/``, its
+printout in
 ``build/sequence/CASE.CORNER.LOAD.txt``, and a line in
 ``build/sequence/results.csv``, which holds every run on record. The target
 fails when a run fails or when a run of the list has no result yet.
 
-To run one case by hand:
-
-::
+To run one case by hand::
 
    signoff sim sequence/sequence.toml vdd_after_en --corner slow_cold --at cload=200p
 
@@ -200,6 +199,12 @@ case in ``sequence/run.py`` holds. CPU s is ngspice's analysis time.
      - fail
      - 1566
    * - vddl_absent
+     - typical
+     - 50 pF
+     - ``iref_ua`` 37.5, ``iref_peak_ua`` 37.5, ``vout_v`` 0.00177, ``shifter_max_v`` 7.8e-05, ``taps_on`` 0
+     - pass
+     - 54
+   * - vddl_absent
      - fast_hot
      - 50 pF
      - ``iref_ua`` 40.9, ``iref_peak_ua`` 40.9, ``vout_v`` 0.00181, ``shifter_max_v`` 0.000104, ``taps_on`` 0
@@ -211,12 +216,18 @@ case in ``sequence/run.py`` holds. CPU s is ngspice's analysis time.
      - operating point does not converge
      - fail
      - 61
+   * - op_vddl_absent
+     - fast_hot
+     - 50 pF
+     - ``vout_v`` 2.21e-06, ``iref_ua`` 40.9
+     - pass
+     - 43
    * - vddl_after_vdd
      - typical
      - 50 pF
-     - signoff sim exit 1
+     - ``vout_peak_v`` 3.064, ``error_lsb`` -0.257, ``taps_max`` 32, ``iref_peak_ua`` 44.3, ``ready_us`` 50.8
      - fail
-     - 67
+     - 891
    * - vddl_dip
      - typical
      - 50 pF
@@ -235,119 +246,157 @@ case in ``sequence/run.py`` holds. CPU s is ngspice's analysis time.
      - ``vout_peak_v`` 1.581, ``error_lsb`` -0.257, ``search_cut`` 1, ``pwren_drops`` 1, ``ready_us`` 46.5
      - fail
      - 1323
+   * - en_pulse_cal
+     - slow_cold
+     - 50 pF
+     - ``vout_peak_v`` 1.863, ``error_lsb`` -0.245, ``search_cut`` 1, ``pwren_drops`` 1, ``ready_us`` 46.5
+     - fail
+     - 996
+   * - en_pulse_ready
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 2.636, ``vout_restart_v`` 3.5e-05, ``error_lsb`` 0.255, ``ready_before`` 1, ``pwren_drops`` 1, ``ready_us`` 46.0
+     - fail
+     - 931
    * - en_pulse_ready
      - slow_cold
      - 200 pF
      - ``vout_peak_v`` 2.781, ``vout_restart_v`` 1.56e-05, ``error_lsb`` 2.045, ``ready_before`` 1, ``pwren_drops`` 1, ``ready_us`` 46.0
      - pass
      - 1084
+   * - low_vdd_cal
+     - slow_cold
+     - 50 pF
+     - ``vout_peak_v`` 1.217, ``error_lsb`` -0.253, ``error_low_lsb`` -0.244, ``vdd_supok_v`` 2.843, ``ready_before_raise`` 1, ``supok_held`` 1
+     - pass
+     - 889
    * - buffer_restart
      - typical
      - 50 pF
-     - ``peak_first`` 1.202, ``peak_restart`` 1.609, ``pb_on`` 2.873, ``pb_off`` 1.714, ``trimp_off`` 1.054, ``trimn_off`` 0.471, ``gp_restart`` 1.956
+     - ``peak_first`` 1.202, ``peak_restart`` 1.59, ``pb_on`` 2.873, ``pb_off`` 1.714, ``trimp_off`` 1.054, ``trimn_off`` 0.471, ``gp_restart`` 1.977
      - fail
-     - 11
+     - 9
    * - buffer_restart
      - slow_cold
      - 50 pF
-     - ``peak_first`` 1.2, ``peak_restart`` 1.847, ``pb_on`` 2.555, ``pb_off`` 1.387, ``trimp_off`` 1.215, ``trimn_off`` 0.315, ``gp_restart`` 1.436
+     - ``peak_first`` 1.200; transient stopped at 23.5 us, the restart's EN edge (time step too small on ``enh``)
      - fail
-     - 11
+     - 5
    * - buffer_restart
      - fast_hot
      - 50 pF
-     - ``peak_first`` 1.233, ``peak_restart`` 1.2, ``pb_on`` 3.233, ``pb_off`` 2.169, ``trimp_off`` 0.823, ``trimn_off`` 0.696, ``gp_restart`` 2.408
+     - ``peak_first`` 1.233, ``peak_restart`` 1.2, ``pb_on`` 3.233, ``pb_off`` 2.169, ``trimp_off`` 0.823, ``trimn_off`` 0.696, ``gp_restart`` 2.407
      - pass
-     - 8
+     - 6
    * - buffer_restart
      - slow_hot
      - 50 pF
-     - ``peak_first`` 1.2, ``peak_restart`` 1.2, ``pb_on`` 2.656, ``pb_off`` 1.5, ``trimp_off`` 0.917, ``trimn_off`` 0.534, ``gp_restart`` 1.736
+     - ``peak_first`` 1.2, ``peak_restart`` 1.2, ``pb_on`` 2.656, ``pb_off`` 1.5, ``trimp_off`` 0.917, ``trimn_off`` 0.534, ``gp_restart`` 1.735
      - pass
-     - 8
+     - 7
    * - buffer_restart
      - slow_cold
      - 200 pF
-     - ``peak_first`` 1.2, ``peak_restart`` 1.923, ``pb_on`` 2.555, ``pb_off`` 1.38, ``trimp_off`` 1.215, ``trimn_off`` 0.192, ``gp_restart`` 0.678
-     - pass
-     - 10
+     - transient stopped at 23.5 us, the restart's EN edge (time step too small on ``enh``)
+     - fail
+     - 6
    * - buffer_vdd_late
      - typical
      - 50 pF
-     - ``peak_first`` 3.07, ``pb_off`` 0.049, ``trimp_off`` 0.307, ``trimn_off`` 0.062, ``gp_first`` 1.515
+     - ``peak_first`` 3.067, ``pb_off`` 0.049, ``trimp_off`` 0.307, ``trimn_off`` 0.062, ``gp_first`` 1.532
      - fail
-     - 7
+     - 6
    * - buffer_vdd_late
      - slow_cold
      - 50 pF
-     - ``peak_first`` 2.838, ``pb_off`` 0.041, ``trimp_off`` 0.385, ``trimn_off`` 0.049, ``gp_first`` 1.077
+     - ``peak_first`` 2.837, ``pb_off`` 0.041, ``trimp_off`` 0.385, ``trimn_off`` 0.049, ``gp_first`` 1.093
      - fail
-     - 9
+     - 5
    * - buffer_vdd_late
      - fast_hot
      - 50 pF
-     - ``peak_first`` 3.095, ``pb_off`` 0.099, ``trimp_off`` 0.372, ``trimn_off`` 0.051, ``gp_first`` 2.169
+     - ``peak_first`` 3.069, ``pb_off`` 0.099, ``trimp_off`` 0.372, ``trimn_off`` 0.051, ``gp_first`` 2.185
      - fail
-     - 7
+     - 5
    * - buffer_vdd_late
      - slow_hot
      - 50 pF
-     - ``peak_first`` 2.632, ``pb_off`` 0.05, ``trimp_off`` 0.298, ``trimn_off`` 0.051, ``gp_first`` 1.559
+     - ``peak_first`` 2.616, ``pb_off`` 0.05, ``trimp_off`` 0.298, ``trimn_off`` 0.051, ``gp_first`` 1.571
      - fail
-     - 7
+     - 5
 
-The supply monitor, the clamp and the restart logic behave as intended in
-every run that got that far. SUPOK rose at 2.851 V on the slow ramp and at a
-VREF of 1.0 V, the bias started 0.66 us after PWREN, every calibration ended
-within 0.26 LSB of 1.2 V (2.0 LSB in en_pulse_ready at 200 pF, measured
-during the restart's settling), and with VDDL absent the reference current
-stayed at the string's own 37.5 uA (40.9 uA at fast_hot) with no select high.
-VREF rising after VDD ran to the end at typical, so the stall on node vref
-seen in the first cut did not recur there. The runs fail on VOUT, which
-overshoots whenever the buffer starts from anything but its operating point.
+The supply monitor, the clamp and the restart logic behaved as intended in
+every run that got that far. SUPOK rose at 2.851 V on the slow ramp, at 2.843
+V in low_vdd_cal and at a VREF of 1.0 V. The bias started 0.66 us after PWREN
+on the slow ramp. Every calibration ended within 0.26 LSB of 1.2 V, and the
+trim found at 2.88 V still gave -0.25 LSB at 3.6 V. In en_pulse_ready at 200
+pF the midscale read 2.0 LSB high (0.25 LSB at 50 pF), most likely because it
+is measured in the cycle after the average while the output still settles.
+With VDDL absent the reference current stayed at the string's own 37.5 uA
+(40.9 uA at fast_hot) with no select high. VREF rising after VDD ran to the
+end at typical, so the stall on node vref seen in the first cut did not recur
+there.
+
+The runs fail on VOUT, which overshoots whenever the buffer starts from any
+state other than its operating point: after VDD has come up with the buffer
+off (vdd_after_en, vdd_ramp_slow, vddl_after_vdd) and after a short power-down
+(en_pulse_cal, en_pulse_ready). The runs that start the buffer from the
+operating point (vref_after_vdd, low_vdd_cal) stay within 18 mV of 1.2 V.
+
+The runs vdd_after_en.slow_cold.50p, vdd_ramp_slow.slow_cold.50p,
+vddl_absent.fast_hot.50p, vddl_dip.typical.50p, vref_after_vdd.typical.50p and
+en_pulse_cal.typical.50p were made with the bias before commit dab53a8, which
+changed only its start-up pull-up (a short PMOS now switches the long pull-up
+devices). Every other run used the bias of that commit.
 
 Failures
 --------
 
 Start-up overshoot after VDD comes up with the buffer off
-   vdd_after_en at slow_cold reached 2.840 V, 0.9 us after PWREN rose, and
-   vdd_ramp_slow at slow_cold 2.795 V. The buffer alone (buffer_vdd_late)
-   reached 2.63 to 3.10 V at all four corners. While PWREN is low nothing
+   vdd_after_en reached 3.071 V at typical and 2.840 V at slow_cold, 0.8 to
+   0.9 us after PWREN rose. vdd_ramp_slow reached 2.795 V at slow_cold and
+   vddl_after_vdd 3.064 V at typical. The buffer alone (buffer_vdd_late)
+   reached 2.62 to 3.07 V at all four corners. While PWREN is low nothing
    holds the buffer's PMOS mirror node ``xbuf.pb`` or the folded nodes
    ``trimp`` and ``trimn``. xoffl turns xp3 and xp4 off, and the sinks, the
    tail and the trim currents are off. After VDD has come up they stay near
    VSS (pb 0.04 to 0.10 V). When PWREN rises, the output PMOS gate ``gp``
-   follows pb through the cascode xp6 (1.08 V at slow_cold, against 1.79 V
+   follows pb through the cascode xp6 (1.09 V at slow_cold, against 1.79 V
    from a settled start), so xpo turns fully on and VOUT runs towards VDD
    before the loop takes over. The calibration and channel decks start from
    the operating point, where leakage has set pb to 1.8 to 3.6 V, which is
    why their overshoot rows pass while this case fails.
 
 Restart overshoot after a short power-down
-   en_pulse_cal at typical reached 1.581 V, 0.8 us after PWREN rose again at
-   24.5 us. The buffer alone (buffer_restart) reached 1.609 V at typical,
-   1.847 V at slow_cold and 1.923 V at slow_cold with 200 pF, and stayed at
-   1.200 V at fast_hot and slow_hot. When PWREN falls, the pull-down
-   empties VOUT within about 0.2 us, and the Miller capacitors xcc1 (VOUT to
-   pb) and xcc2 (VOUT to trimn) carry the step into the floating nodes: pb
-   falls from 2.87 to 1.71 V at typical (2.56 to 1.39 V at slow_cold) and
-   stays there until PWREN returns. The restart then overshoots by the same
-   path as above.
+   en_pulse_cal reached 1.581 V at typical and 1.863 V at slow_cold, 0.8 us
+   after PWREN rose again at 24.5 us. After its 0.5 us pulse en_pulse_ready
+   reached 2.636 V at typical with 50 pF and 2.781 V at slow_cold with
+   200 pF. The buffer alone (buffer_restart) reached 1.590 V at
+   typical and stayed at 1.200 V at fast_hot and slow_hot. With the bias
+   before commit dab53a8 it also reached 1.847 V at slow_cold and 1.923 V at
+   slow_cold with 200 pF (runs recorded in commit 941fb33, since overwritten).
+   When PWREN falls, the pull-down empties VOUT within about 0.2 us, and the
+   Miller capacitors xcc1 (VOUT to pb) and xcc2 (VOUT to trimn) carry the step
+   into the floating nodes: pb falls from 2.87 to 1.71 V at typical and stays
+   there until PWREN returns. The restart then overshoots by the same path as
+   above. The pull-down itself works: VOUT was 35 uV (16 uV at 200 pF) when
+   PWREN rose again in en_pulse_ready.
 
-   Both overshoots come from the buffer (spice/buffer.spice). Giving pa, pb,
-   trimp and trimn a defined level while ENH is low (pa and pb to VDD, trimp
-   and trimn to VSS, as xoffl and xoffg do for their nodes), or holding VOUT
-   with the pull-down until the bias has settled, is the likely fix. The
-   two buffer decks show the effect of a change in about 10 s each. Neither
-   change has been tried here.
+   Both overshoots come from the buffer (``spice/buffer.spice``). Giving pa,
+   pb, trimp and trimn a defined level while ENH is low (pa and pb to VDD,
+   trimp and trimn to VSS, as xoffl and xoffg do for their nodes), or holding
+   VOUT with the pull-down until the bias has settled, is the likely fix.
+   Neither change has been tried here. The two buffer decks show the effect
+   of a change in about 10 s each.
 
 Operating point with VDDL absent
    With VDD up and VDDL at zero the channel's operating point does not
    converge at typical (op_vddl_absent). Gmin stepping, source stepping and
    the transient operating point all fail, and every node voltage ends as
-   nan, so the run does not show which node stops it. An operating point of
-   a system that brings VDD up before VDDL meets the same failure, which is
-   why vddl_after_vdd starts with both supplies at zero.
+   nan, so the run does not show which node stops it. At fast_hot the same
+   deck converges (VOUT 2 uV, VREF current 40.9 uA). An operating point of a
+   system that brings VDD up before VDDL meets the same failure, which is why
+   vddl_after_vdd starts with both supplies at zero.
 
 Transient stops after a VDDL dip
    In vddl_dip at typical, SUPOK fell during the dip (4.5 uV) and rose again
@@ -360,6 +409,21 @@ Transient stops after a VDDL dip
    its output at the first clock edge and resets the logic, so calibration
    started from the beginning. The deck needs its dip moved after the first
    ready (about 55 us), which makes the run about twice as long.
+
+Buffer restart stops at the EN edge at slow_cold
+   With the bias of commit dab53a8, buffer_restart at slow_cold (50 and
+   200 pF) stopped at 23.5 us, the EN edge of the restart, with a time step
+   too small on node ``enh``. The same deck with the earlier bias ran to the
+   end. The cause is not found yet.
+
+Selects counted near VDD = 0
+   vddl_after_vdd at typical printed ``taps_max`` 32. The count compares each
+   select with half of VDD over the whole run, including the start of the VDD
+   ramp, where that is no threshold. The reference current never exceeded
+   44.3 uA (at 43.5 us, during the searches), against 37.5 uA for the string
+   alone and about 1.4 mA for two joined taps, so no taps were joined. The
+   deck now counts the selects only once VDD is above 1.5 V, and the run has
+   to be repeated for a valid ``taps_max``.
 
 Runs not made
 -------------
@@ -392,14 +456,8 @@ first, with the 10 and 200 pF loads.
    * - vdd_ramp_slow
      - slow_cold
      - 200 pF
-   * - vddl_absent
-     - typical
-     - 50 pF
    * - op_vddl_absent
      - slow_cold
-     - 50 pF
-   * - op_vddl_absent
-     - fast_hot
      - 50 pF
    * - vddl_after_vdd
      - slow_cold
@@ -422,12 +480,6 @@ first, with the 10 and 200 pF loads.
    * - vref_after_vdd
      - slow_cold
      - 200 pF
-   * - en_pulse_cal
-     - slow_cold
-     - 50 pF
-   * - en_pulse_ready
-     - typical
-     - 50 pF
    * - en_pulse_ready
      - typical
      - 200 pF
@@ -436,7 +488,4 @@ first, with the 10 and 200 pF loads.
      - 50 pF
    * - low_vdd_cal
      - typical
-     - 50 pF
-   * - low_vdd_cal
-     - slow_cold
      - 50 pF

@@ -38,9 +38,9 @@ meas tran vout_peak_v max v(vout) from=$&t_pwren to=$&t_ready
 let t_settled = t_ready - 1u
 meas tran v_ready avg v(vout) from=$&t_settled to=$&t_ready
 
-* selected taps and reference current over the whole run
+* selected taps once VDD is above 1.5 V, reference current over the whole run
 let vdd_half = v(vdd) / 2
-let taps = (v(xdut.selh0) gt vdd_half) + (v(xdut.selh1) gt vdd_half) + (v(xdut.selh2) gt vdd_half) + (v(xdut.selh3) gt vdd_half) + (v(xdut.selh4) gt vdd_half) + (v(xdut.selh5) gt vdd_half) + (v(xdut.selh6) gt vdd_half) + (v(xdut.selh7) gt vdd_half) + (v(xdut.selh8) gt vdd_half) + (v(xdut.selh9) gt vdd_half) + (v(xdut.selh10) gt vdd_half) + (v(xdut.selh11) gt vdd_half) + (v(xdut.selh12) gt vdd_half) + (v(xdut.selh13) gt vdd_half) + (v(xdut.selh14) gt vdd_half) + (v(xdut.selh15) gt vdd_half) + (v(xdut.selh16) gt vdd_half) + (v(xdut.selh17) gt vdd_half) + (v(xdut.selh18) gt vdd_half) + (v(xdut.selh19) gt vdd_half) + (v(xdut.selh20) gt vdd_half) + (v(xdut.selh21) gt vdd_half) + (v(xdut.selh22) gt vdd_half) + (v(xdut.selh23) gt vdd_half) + (v(xdut.selh24) gt vdd_half) + (v(xdut.selh25) gt vdd_half) + (v(xdut.selh26) gt vdd_half) + (v(xdut.selh27) gt vdd_half) + (v(xdut.selh28) gt vdd_half) + (v(xdut.selh29) gt vdd_half) + (v(xdut.selh30) gt vdd_half) + (v(xdut.selh31) gt vdd_half)
+let taps = ((v(xdut.selh0) gt vdd_half) + (v(xdut.selh1) gt vdd_half) + (v(xdut.selh2) gt vdd_half) + (v(xdut.selh3) gt vdd_half) + (v(xdut.selh4) gt vdd_half) + (v(xdut.selh5) gt vdd_half) + (v(xdut.selh6) gt vdd_half) + (v(xdut.selh7) gt vdd_half) + (v(xdut.selh8) gt vdd_half) + (v(xdut.selh9) gt vdd_half) + (v(xdut.selh10) gt vdd_half) + (v(xdut.selh11) gt vdd_half) + (v(xdut.selh12) gt vdd_half) + (v(xdut.selh13) gt vdd_half) + (v(xdut.selh14) gt vdd_half) + (v(xdut.selh15) gt vdd_half) + (v(xdut.selh16) gt vdd_half) + (v(xdut.selh17) gt vdd_half) + (v(xdut.selh18) gt vdd_half) + (v(xdut.selh19) gt vdd_half) + (v(xdut.selh20) gt vdd_half) + (v(xdut.selh21) gt vdd_half) + (v(xdut.selh22) gt vdd_half) + (v(xdut.selh23) gt vdd_half) + (v(xdut.selh24) gt vdd_half) + (v(xdut.selh25) gt vdd_half) + (v(xdut.selh26) gt vdd_half) + (v(xdut.selh27) gt vdd_half) + (v(xdut.selh28) gt vdd_half) + (v(xdut.selh29) gt vdd_half) + (v(xdut.selh30) gt vdd_half) + (v(xdut.selh31) gt vdd_half)) * (v(vdd) gt 1.5)
 let taps_max = vecmax(taps)
 meas tran iref_peak min i(vref)
 let iref_peak_ua = -iref_peak * 1e6
