@@ -166,7 +166,9 @@ Results
 -------
 
 Every figure below comes from the schematic blocks with the extracted
-string. Each run is named case.corner.load, and its deck, log and printout are
+string, and every run used the buffer before commit 0db58f2, which holds the
+output stage off until the bias has settled. Repeat the runs on that buffer
+before you take any of them as the state of the design. Each run is named case.corner.load, and its deck, log and printout are
 in ``build/sequence/`` under that name. A run passes when every check of its
 case in ``sequence/run.py`` holds. CPU s is ngspice's analysis time.
 
