@@ -32,7 +32,7 @@ $(LAYOUT): layout/string_dac.py
 	$(PYTHON_EXE) layout/string_dac.py $@
 
 # run the whole channel at one corner
-channel: rtl
+channel: rtl $(LAYOUT)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # run each block's bench at the crossed corners, results in build/crossed
@@ -45,7 +45,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # run every check of the configuration
-signoff: rtl
+signoff: rtl $(LAYOUT)
 	signoff run $(CONFIG)
 
 clean:
@@ -54,9 +54,9 @@ clean:
 # power-sequencing runs, every case at its corners, results in build/sequence
 SEQUENCE_VVP := $(BUILD)/rtl/regtap_cosim_random.vvp $(BUILD)/rtl/regtap_cosim_ready.vvp
 
-$(SEQUENCE_VVP): $(BUILD)/rtl/%.vvp: sim/%.sv $(RTL)
+$(SEQUENCE_VVP): $(BUILD)/rtl/%.vvp: sim/%.sv sim/regtap_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $< $(RTL)
+	iverilog -g2012 -o $@ $< sim/regtap_cosim.sv $(RTL)
 
 .PHONY: sequence
 sequence: $(COSIM) $(SEQUENCE_VVP) $(LAYOUT)

@@ -38,11 +38,21 @@ Whole-chip operating point fails
    disabled.
 
 Supply ramp stalls on the reference node
-   With VREF or VDDL ramped together with VDD, the transient stopped with a
-   time step too small on node vref at some corners (VDD near 1.1 to 1.25 V,
-   or during the VDDL ramp). The testbenches hold VREF and VDDL from the start
-   and ramp VDD alone. The cause is not found yet, so VREF and VDDL rising
-   with or after VDD stay on the list for the power-sequencing runs.
+   With VREF or VDDL ramped together with VDD, the first cut's transient
+   stopped with a time step too small on node vref at some corners, when it
+   started from zero under uic. Started from the operating point, the
+   sequencing run with VREF rising 2 us after VDD passes at typical
+   (vref_after_vdd, before the buffer's output hold).
+
+Operating point with VDDL absent
+   With VDD up and VDDL at zero the operating point of the channel does not
+   converge at typical (every node ends as nan), although it converges at
+   fast_hot. It is not found yet which node fails, and it stays listed.
+
+VDDL dip run stopped on the monitor
+   In the sequencing run that dips VDDL to 0.4 V with randomised flops, the
+   transient stopped with a time step too small on the supply monitor's
+   vddokb, as PWREN rose again. The cause is not found, and it stays listed.
 
 Slow code sweep for DNL
    Sixty-three operating points with a reset between them took 8 minutes. The
@@ -80,9 +90,21 @@ VOUT overshoot at power-up
    VOUT overshot to 2.80 V for about 0.8 us at slow_cold. The tail is now
    mirrored from a copy of nbias through its own PMOS diode, so it cannot
    conduct before the sinks do, and an NMOS of about 1 kohm pulls VOUT to VSS
-   while PWREN is low. VOUT now approaches 1.2 V from below, with a highest
-   value of 1.2001 to 1.2003 V in the calibration and channel benches at
-   typical and slow_cold.
+   while PWREN is low.
+
+Overshoot with VDD rising after EN, and after a short EN pulse
+   The sequencing runs found the same path from a different start. With VDD
+   rising while PWREN was low, nothing held the folded-cascode nodes and
+   pb, and they settled at 0.04 to 0.10 V. When PWREN rose, gp followed pb
+   through the PMOS cascode, the output PMOS turned fully on and VOUT reached
+   2.6 to 3.1 V. After a short EN pulse the Miller capacitors pulled pb from
+   2.87 to 1.71 V, and VOUT reached 1.59 V at restart (typical). The
+   benches that start from the operating point never saw it, because there
+   leakage leaves pb near VDD. The output stage is now held off, with gp at
+   VDD and VOUT pulled to VSS, until a node discharged by a copy of the sink
+   bias into 0.5 pF releases it, 4 to 7 us after the bias is up. The
+   buffer-alone sequencing decks then give 1.2007 to 1.2024 V at first
+   power-up and 1.03 to 1.207 V at restart over the four corners.
 
 Slew too low for the bandwidth
    With an undegenerated input pair, 0.5 MHz of loop bandwidth needed about
@@ -111,18 +133,6 @@ Trim code 62 to 63 steps back at slow_cold
    folded nodes the DAC is exact, so the fault needs the buffer attached. Its
    cause is not found, and it stays open.
 
-Bias
-----
-
-Start-up pull-up too strong, sense too weak
-   A 0.5/20 pull-up drew 0.9 uA, and at slow_cold the 10/2 sense device could
-   not hold the kick node low. Two 0.5/50 pull-ups in series and a 50/2 sense
-   device fix both.
-
-Transient stalled on the kick node
-   The EN edge at slow_cold stopped with a time step too small on the kick
-   node. 40 fF of MIM on that node fixed it.
-
 Calibration
 -----------
 
@@ -134,16 +144,59 @@ Average biased half a step low
 
 Calibration sample too slow
    One sample of the first cut took 458 s. Most of it came from the logic in
-   d_cosim (its XSPICE devices lower trtol to 1) and from idle devices. The
-   calibration bench now runs the two searches in its control block, pausing
-   the transient at each decision edge with ``stop when time =`` and
-   ``resume``, on the same transistor channel, and takes about 190 s.
-   Every comparator strobe edge still costs about 100 timepoints. Raising
-   trtol to 10 stopped the run with a time step too small on vref_in, so the
-   default was kept.
+   d_cosim (its XSPICE devices lower trtol to 1), its transistor-level
+   stdcell drivers and idle devices. The shifters lost their idle devices,
+   xtrtol=7 restores the timestep control, and the calibration bench drives
+   the shifters from the logic through 1 kohm instead of sg13g2_buf_1 cells.
+   A sample now takes about 230 s. Every comparator strobe edge still costs
+   about 100 timepoints. Raising trtol to 10 stopped a run with a time step
+   too small on vref_in, so the default was kept.
+
+Searches in the control block stopped the transient
+   A calibration bench that ran the two searches in its control block,
+   pausing the transient at each decision edge with ``stop when time =`` and
+   altering the trim sources before ``resume``, passed nominal runs but
+   stopped most mismatch samples with a time step too small on vref_in at a
+   strobe edge after a resume. A later ``resume`` then silently started the
+   run again from zero, so the bench now checks the time after every resume.
+   Neither 10 pF at the reference pin, abstol, gmin, minbreak, trapezoidal
+   integration, stepping the strobe at the pauses nor moving the pauses
+   cured every case, while the same strobes without pauses never stopped.
+   The calibration bench therefore runs regtap_ctrl in d_cosim, as the
+   channel bench does.
+
+Bias
+----
+
+Start-up stall at ss, -40 C and 3.6 V
+   At the crossed corner of slow MOS, -40 C and VDD 3.6 V the start-up
+   transient stopped with a time step too small within 1 ns of the EN edge.
+   The start-up pull-up was two 0.5/50 PMOS with their gates on ENHB, so the
+   EN edge formed two 25 um2 channels within nanoseconds. A 0.5/4 PMOS on
+   ENHB now switches the pull-up, and the long devices keep their gates at
+   VSS. A 0.5/0.4 switch stopped the op bench at fast_hot. Own row
+   ``bias_startup_vmax``.
+
+Start-up pull-up too strong, sense too weak
+   A 0.5/20 pull-up drew 0.9 uA, and at slow_cold the 10/2 sense device could
+   not hold the kick node low. Two 0.5/50 pull-ups in series and a 50/2 sense
+   device fix both.
+
+Transient stalled on the kick node
+   The EN edge at slow_cold stopped with a time step too small on the kick
+   node. 40 fF of MIM on that node fixed it.
 
 Comparator
 ----------
+
+Comparator testbench stopped at fs, -40 C
+   The comparator testbench stopped on a strobe edge with the trouble on
+   vdd, which it fed through 10 ohm with no decoupling. A node between the
+   series PMOS of an SR-latch NOR floats while both are off. Changes to the
+   latch left a failing case, and swapping the series order made the latch
+   keep its old decision for inputs up to 1.5 mV. The comparator and offset
+   testbenches now have 10 pF at each supply pin, as the monitor testbench
+   has, and the run passes.
 
 Low preamp gain and high noise
    The first cut had a gain of 3.0 and 392 uV of noise. Its 10/2 pair was in

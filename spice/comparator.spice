@@ -54,17 +54,25 @@ xnr2 qb clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
 xnr3 xa clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
 xnr4 xb clkn vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* hold the decision in a NOR pair
-xpsa1 nsa qb vdd vdd sg13_hv_pmos w=1u l=0.4u
-xpsa2 q qbar nsa vdd sg13_hv_pmos w=1u l=0.4u
-xnsa1 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u
-xnsa2 q qbar vss vss sg13_hv_nmos w=0.5u l=0.45u
-xpsb1 nsb qa vdd vdd sg13_hv_pmos w=1u l=0.4u
-xpsb2 qbar q nsb vdd sg13_hv_pmos w=1u l=0.4u
-xnsb1 qbar qa vss vss sg13_hv_nmos w=0.5u l=0.45u
-xnsb2 qbar q vss vss sg13_hv_nmos w=0.5u l=0.45u
+* hold the decision in a ratioed latch
+* The latch outputs set one side of a weak inverter pair through their own inverters,
+* so the held state never loads qa and qb unequally. A NOR pair had a node between its
+* series PMOS that floated and was kicked above VDD at each strobe, and some mismatch
+* samples then stopped the transient with a time step too small. Pull-downs driven
+* straight from qa and qb loaded them by the held state and gave 0.5 mV of hysteresis.
+xpia qan qa vdd vdd sg13_hv_pmos w=1u l=0.4u
+xnia qan qa vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpib qbn qb vdd vdd sg13_hv_pmos w=1u l=0.4u
+xnib qbn qb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* 1/0.4 pull-ups against 0.5/2 keepers: either side flips within a few ns
+xpset q qan vdd vdd sg13_hv_pmos w=1u l=0.4u
+xprst qbar qbn vdd vdd sg13_hv_pmos w=1u l=0.4u
+xpka q qbar vdd vdd sg13_hv_pmos w=0.5u l=2u
+xnka q qbar vss vss sg13_hv_nmos w=0.5u l=2u
+xpkb qbar q vdd vdd sg13_hv_pmos w=0.5u l=2u
+xnkb qbar q vss vss sg13_hv_nmos w=0.5u l=2u
 * Clear the decision while disabled, so that the latch powers up in a state the circuit sets.
-xnclr q enb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnclr q enb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * shift down to vddl
 * 2/0.4: only 1.08 V of gate drive at slow_cold
