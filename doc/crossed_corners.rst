@@ -164,8 +164,10 @@ from its schematic. The ``trim`` runs used the testbench with 10 pF at its
 VREF pin, and the ``dnl`` runs the one without it. The ``loop``, ``trim``
 and ``dnl`` runs were made before the bias start-up switch described below.
 The switch only adds a series device to the start-up pull-up, and the ``op``
-testbench gives the same VOUT with and without it. Worst is the worst over
-the corners where the testbench ran.
+testbench gives the same VOUT with and without it. The ``comparator`` and
+``offset`` runs were repeated with the comparator's present output latch and
+10 pF at each supply pin. Worst is the worst over the corners where the
+testbench ran.
 
 .. list-table::
    :header-rows: 1
@@ -197,21 +199,21 @@ the corners where the testbench ran.
    * - offset
      - ``offset_abs_mv``
      - <= 6 mV
-     - 0.22 mV (0.12 to 0.22)
-     - sf_cold, sf_hot
-     - met
+     - 0.024 mV (0 to 0.024)
+     - fast_hot_vmin
+     - met at five corners; not run at fs_cold
    * - comparator
      - ``decision_ns``
      - <= 100 ns
-     - 2.5 ns (1.03 to 2.5)
+     - 4.06 ns (1.80 to 4.06)
      - fs_hot
-     - met (fs_cold 1.61 ns, rerun with the supply decoupled)
+     - met at five corners; fs_cold stops (see below)
    * - comparator
      - ``noise_uv``
      - <= 200 uV
      - 98.3 uV (68.3 to 98.3)
      - fast_hot_vmin
-     - met (fs_cold 73.3 uV, rerun with the supply decoupled)
+     - met at five corners; fs_cold stops (see below)
    * - shifter
      - ``flips``, ``clamp_ok``
      - 1
@@ -328,8 +330,12 @@ Comparator testbench stopped at fs_cold
    ``monitor`` testbench has, the run finished at four ramp spans, both
    stopping ones included. The comparator is not mended. The ``comparator``
    and ``offset`` testbenches now have 10 pF at each supply pin, and the
-   crossed run at fs_cold then gives a decision time of 1.61 ns and 73.3 uV
-   of noise.
+   crossed run at fs_cold then gave a decision time of 1.61 ns and 73.3 uV
+   of noise. The comparator's output latch was replaced afterwards, because
+   the NOR pair's floating node stopped sign-off runs (``doc/failures.rst``).
+   With the new latch the crossed run at fs_cold stops at 31.5 us with a
+   time step too small on vdd. This case is open and listed in
+   ``signoff/pending``.
 
 DNL testbench stopped at fast_rwcs_cold
    The ``dnl`` transient stopped with a time step too small at 55 us, on

@@ -162,15 +162,121 @@ find where the start-up overshoot comes from. Each takes about 10 s.
      - ``peak_first``, ``peak_restart``; pb, trimp and trimn at power-up
        (``_start``), settled (``_on``) and after the power-down (``_off``).
 
-Results
--------
+Results with the output hold
+----------------------------
 
-Every figure below comes from the schematic blocks with the extracted
-string, and every run used the buffer before commit 0db58f2, which holds the
-output stage off until the bias has settled. Repeat the runs on that buffer
-before you take any of them as the state of the design. Each run is named case.corner.load, and its deck, log and printout are
-in ``build/sequence/`` under that name. A run passes when every check of its
-case in ``sequence/run.py`` holds. CPU s is ngspice's analysis time.
+The buffer now holds its output stage off, with VOUT pulled to VSS, until a
+node discharged by a copy of its sink bias releases it, 4 to 7 us after the
+bias is up. These runs were made on that buffer. The slow_cold and
+buffer-alone runs also have the comparator's present ratioed output latch,
+while the typical whole-channel runs still had its NOR latch. Every figure
+comes from the schematic blocks with the extracted string. Each run is named case.corner.load, and its deck,
+log and printout are in ``build/sequence/`` under that name. CPU s is the
+run's wall time on a loaded 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 7 50 7 9
+
+   * - Case
+     - Corner
+     - Load
+     - Figures
+     - Result
+     - CPU s
+   * - vdd_after_en
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 1.218, ``error_lsb`` -0.257, ``supok_us`` 3.78, ``ready_us`` 50.7
+     - pass
+     - 1185
+   * - vdd_after_en
+     - slow_cold
+     - 50 pF
+     - ``vout_peak_v`` 1.218, ``error_lsb`` -0.245, ``supok_us`` 5.85, ``ready_us`` 52.5
+     - pass
+     - 1484
+   * - vddl_after_vdd
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 1.218, ``error_lsb`` -0.257, ``taps_max`` 1, ``iref_peak_ua`` 44.3, ``ready_us`` 50.8
+     - pass
+     - 1015
+   * - en_pulse_cal
+     - typical
+     - 50 pF
+     - ``vout_peak_v`` 1.218, ``error_lsb`` -0.257, ``search_cut`` 1, ``pwren_drops`` 1, ``ready_us`` 46.5
+     - pass
+     - 1547
+   * - en_pulse_ready
+     - typical
+     - 50 pF
+     - operating point does not converge
+     - fail
+     - 89
+   * - en_pulse_ready
+     - slow_cold
+     - 200 pF
+     - ``vout_peak_v`` 1.221, ``vout_restart_v`` 2.3e-05, ``error_lsb`` 2.42, ``ready_us`` 46.0; VOUT had not left VSS before the pulse (see below)
+     - pass
+     - 1530
+   * - buffer_vdd_late
+     - all four
+     - 50 pF
+     - ``peak_first`` 1.201 to 1.202, ``gp_first`` 2.79 to 3.42
+     - pass
+     - 10 to 16
+   * - buffer_restart
+     - typical
+     - 50 pF
+     - ``peak_first`` 1.210, ``peak_restart`` 1.202
+     - pass
+     - 21
+   * - buffer_restart
+     - slow_cold
+     - 50 pF
+     - ``peak_first`` 1.201, ``peak_restart`` 1.031
+     - pass
+     - 20
+   * - buffer_restart
+     - slow_cold
+     - 200 pF
+     - stopped at 23.5 us, the restart's EN edge (time step too small on ``enh``)
+     - fail
+     - 16
+   * - buffer_restart
+     - fast_hot
+     - 50 pF
+     - ``peak_first`` 1.230, ``peak_restart`` 1.207
+     - pass
+     - 18
+   * - buffer_restart
+     - slow_hot
+     - 50 pF
+     - ``peak_first`` 1.201, ``peak_restart`` 1.201
+     - pass
+     - 18
+
+Every whole-channel start-up now stays within 21 mV above 1.2 V. Two runs
+are still open. The operating point of en_pulse_ready at typical does not
+converge: that deck starts with the logic outputs low and the supplies fed
+through 10 ohm, and gmin stepping, source stepping and the transient
+operating point all fail. In en_pulse_ready at slow_cold the preset state
+asks for code 1023 at once, but the output hold keeps VOUT at VSS for its
+first 4 to 7 us, so the 0.5 us pulse at 8 us came before VOUT had left VSS.
+The run therefore checks the restart, not the restart from full scale, and
+the pulse must move later for that. The vdd_ramp_slow, vddl_dip,
+op_vddl_absent and low_vdd_cal cases and the 10 and 200 pF start-up loads
+were not repeated on the present buffer.
+
+Results before the output hold
+------------------------------
+
+The runs below were made on the buffer before the output hold, and they
+found its start-up and restart overshoot. The whole-channel cases that
+failed on ``vout_peak_v`` were repeated above. Each run is named
+case.corner.load. A run passes when every check of its case in
+``sequence/run.py`` holds. CPU s is ngspice's analysis time.
 
 .. list-table::
    :header-rows: 1
@@ -347,9 +453,9 @@ operating point (vref_after_vdd, low_vdd_cal) stay within 18 mV of 1.2 V.
 
 The runs vdd_after_en.slow_cold.50p, vdd_ramp_slow.slow_cold.50p,
 vddl_absent.fast_hot.50p, vddl_dip.typical.50p, vref_after_vdd.typical.50p and
-en_pulse_cal.typical.50p were made with the bias before commit dab53a8, which
-changed only its start-up pull-up (a short PMOS now switches the long pull-up
-devices). Every other run used the bias of that commit.
+en_pulse_cal.typical.50p were made with the bias before its switched
+start-up pull-up (a short PMOS now switches the long pull-up devices), which
+changed nothing else. Every other run used the switched pull-up.
 
 Failures
 --------
@@ -375,8 +481,8 @@ Restart overshoot after a short power-down
    reached 2.636 V at typical with 50 pF and 2.781 V at slow_cold with
    200 pF. The buffer alone (buffer_restart) reached 1.590 V at
    typical and stayed at 1.200 V at fast_hot and slow_hot. With the bias
-   before commit dab53a8 it also reached 1.847 V at slow_cold and 1.923 V at
-   slow_cold with 200 pF (runs recorded in commit 941fb33, since overwritten).
+   before its switched pull-up it also reached 1.847 V at slow_cold and
+   1.923 V at slow_cold with 200 pF (those runs were overwritten since).
    When PWREN falls, the pull-down empties VOUT within about 0.2 us, and the
    Miller capacitors xcc1 (VOUT to pb) and xcc2 (VOUT to trimn) carry the step
    into the floating nodes: pb falls from 2.87 to 1.71 V at typical and stays
@@ -413,7 +519,7 @@ Transient stops after a VDDL dip
    ready (about 55 us), which makes the run about twice as long.
 
 Buffer restart stops at the EN edge at slow_cold
-   With the bias of commit dab53a8, buffer_restart at slow_cold (50 and
+   With the switched start-up of the bias, buffer_restart at slow_cold (50 and
    200 pF) stopped at 23.5 us, the EN edge of the restart, with a time step
    too small on node ``enh``. The same deck with the earlier bias ran to the
    end. The cause is not found yet.

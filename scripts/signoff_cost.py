@@ -66,7 +66,7 @@ def cost(report_folder):
 
 def table(folders):
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Configuration", "     - Bench", "     - Runs", "     - CPU minutes"]
+             "   * - Configuration", "     - Bench", "     - Runs", "     - Run minutes"]
     grand = 0.0
     for folder in folders:
         for name, (runs, seconds) in sorted(cost(folder).items()):
@@ -89,7 +89,7 @@ def main():
     except ValueError as error:
         fail(str(error))
     print(text)
-    print(f"signoff_cost: {grand / 60:.1f} CPU minutes in all")
+    print(f"signoff_cost: {grand / 60:.1f} minutes of single-thread runs in all")
 
 
 if __name__ == "__main__":
