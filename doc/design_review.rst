@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second review of the
-plan followed. Each failing case found is listed here with its severity, the
-fix and the test or run that covers it. A case marked open is still listed in
-``signoff/pending``.
+plan followed. The first cut was then reviewed, and so was the plan revised
+after it. Each failing case found is listed here with its severity, the fix
+and the test or run that covers it. A case marked open is still listed in
+``signoff/pending``. Figures come from the sign-off run named in the README
+(schematic blocks with the extracted string) unless another run is named.
 
 Plan review
 -----------
@@ -33,42 +35,50 @@ Plan review
        the range fell below the offsets to be trimmed.
      - medium
      - rhigh source resistors on the buffer's input pair track the rppd bias
-       resistor, so the step spans 1.06 to 1.19 mV and the range is at least
-       +31.9/-34.2 mV over the four corners (DC sweep of the trim DAC on the
-       buffer, schematic). The step from code 62 to 63 at slow_cold is
-       -0.16 mV, which is open, and so is the printed sweep.
-     - trim DAC sweep on the buffer at each corner; the sweep in the
-       calibration bench is open
+       resistor. The trim bench on the whole channel gives a search step of
+       1.07 to 1.18 mV, a range of at least +33.1/-34.1 mV and a smallest
+       half step of 0.52 mV at the carries over the four corners, the top
+       half step from 126 to 127 included, so the trim no longer steps back
+       at its top. At the crossed
+       corner of slow MOS, bcs resistors and -40 C the range is
+       +27.6/-28.5 mV, which is open.
+     - own rows ``trim_range_up``, ``trim_range_down``, ``trim_step`` and
+       ``trim_monotonic``; ``doc/crossed_corners.rst``
    * - R3
      - Calibration counted cycles from EN alone, so a late or slow VDD left a
        trim code read from a dead comparator, with ready asserted.
      - high
      - The supply monitor gives SUPOK, and the logic is reset while EN or
        SUPOK is low and released through two flops. Done.
-     - ``tests/test_cosim.py`` checks the release timing; the power-sequencing
-       target and a logic bench case with supply_ok falling are open
+     - ``tests/test_cosim.py`` checks the release timing; ``make sequence``
+       (VDD after EN, EN pulsed during calibration, both pass); the 100 us
+       ramp on the present buffer and a logic bench case with supply_ok
+       falling are open
    * - R4
      - With VDD up and VDDL absent the level shifters start at random and two
        taps can be joined, drawing about 1.4 mA from VREF.
      - medium
      - The supply monitor drives CLAMP while VDDL is low, and CLAMP forces every
        level-shifter output low. Done.
-     - ``benches/monitor.sp``; the power-sequencing target is open
+     - ``benches/monitor.sp``; ``make sequence``, VDDL absent with VDD up
+       (37.5 uA from VREF at typical, no select high, VOUT 1.8 mV)
    * - R5
      - Leakage of the 31 off FL switches moves boundary 1 by about 0.08 LSB at
        fast_hot, and a model without leakage would miss it.
      - medium
      - Budget of 0.10 LSB for leakage at boundary 1, tap switches sized for
-       Ioff of 7 nA or less. Boundary 1 is 0.062 LSB at fast_hot in the dnl
-       bench (CI run, schematic), within the budget. The model's leakage term
-       is open.
+       Ioff of 7 nA or less. The worst boundary at fast_hot is 0.068 LSB in
+       the dnl bench through the level shifters, within the budget. The
+       model's leakage term is open.
      - dnl bench at fast_hot prints ``dnl_b1``; model_agreement is open
    * - R6
      - A 20 us VDD ramp against a 10 us start-up row fails whatever the design.
      - medium
      - The start-up bench ramps VDD in 2 us and times the case from VDD
        crossing 90 %. The bias starts within 1.12 us at every corner
-       (schematic). Done. The 100 us ramp as a hang check is open.
+       (schematic). Done. The 100 us ramp of ``make sequence`` started the
+       bias 0.66 us after PWREN at slow_cold, before the buffer's output hold;
+       it is open on the present buffer.
      - startup bench
    * - R7
      - With 0.33 % coarse unit sigma the INL at the 99.7th percentile is about
@@ -97,8 +107,9 @@ Second review
      - SUPOK is held low while VDDL is below its threshold, and is released
        2.8 to 7.1 us after VDDL is good. A dip to 0.4 V drops SUPOK, so the
        logic restarts calibration.
-     - ``benches/monitor.sp`` (VDDL late, VDDL dip); the power-sequencing
-       target with randomised flops is open
+     - ``benches/monitor.sp`` (VDDL late, VDDL dip); ``make sequence``,
+       VDDL after VDD with randomised flops (passes, one select at most);
+       the VDDL dip with randomised flops stops on the monitor and is open
    * - S2
      - The level shifters were sized at VDD 3.0 V, but their worst case is
        VDD 3.6 V with VDDL 1.08 V at -40 C, slow NMOS and fast PMOS.
@@ -113,8 +124,9 @@ Second review
      - VDD good compares divided VDD with VREF. It rises at 2.84 to 2.86 V and
        falls at 2.75 to 2.76 V over the corners (monitor bench, schematic), and
        SUPOK also waits for VREF.
-     - ``benches/monitor.sp`` prints the thresholds; calibrating at the lowest
-       threshold and then raising VDD to 3.6 V is open
+     - ``benches/monitor.sp`` prints the thresholds; ``make sequence``
+       calibrated at 2.88 V (-0.24 LSB) and raised VDD to 3.6 V (-0.25 LSB)
+       at slow_cold, before the buffer's output hold
 
 Review of the first cut
 -----------------------

@@ -65,8 +65,8 @@ Slow code sweep for DNL
    fallback. The dnl bench is now a transient from the operating point that
    holds each of the 63 codes for 5 us and reads VOUT at the end of each hold.
    At typical it agrees with a DC sweep of the analog path within 0.0003 LSB
-   at boundary 1. It costs about 150 timepoints a code, so it is the second
-   most expensive bench after the channel.
+   at boundary 1 (scratch runs at typical). It costs about 150 timepoints a
+   code, so a run of it takes longer than a run of the channel bench.
 
 Measures that read zero
    ``meas avg`` over a window that held no timepoint returned 0 instead of
@@ -128,10 +128,13 @@ DC gain 69 dB at fast_hot
    wider sinks and cascodes and 0.37 V across the PMOS sources.
 
 Trim code 62 to 63 steps back at slow_cold
-   The last step at slow_cold is -0.16 mV. At code 63 the unit reference node
-   loses about 4 nA and every unit falls 1.7 %. With ideal sources on the
-   folded nodes the DAC is exact, so the fault needs the buffer attached. Its
-   cause is not found, and it stays open.
+   In the first cut the last step at slow_cold was -0.16 mV. At code 63 the
+   unit reference node lost about 4 nA and every unit fell 1.7 %. With ideal
+   sources on the folded nodes the DAC was exact, so the fault needed the
+   buffer attached. The trim DAC has since become seven bits, each one device
+   of its units' total area, and the trim bench on the whole channel finds
+   every half step at the carries, the top one (126 to 127) included, at
+   0.52 mV or more at every corner. The first cut's cause was not found.
 
 Calibration
 -----------
@@ -189,6 +192,18 @@ Transient stalled on the kick node
 Comparator
 ----------
 
+Calibration runs stopped at a strobe
+   In the sign-off run one calibration sample at slow_hot and one offset
+   sample at slow_cold stopped with a time step too small just after a
+   strobe edge. The comparator held its decision in a NOR pair, and the node
+   between the series PMOS of each NOR floated while both were off and was
+   kicked above VDD by every strobe. The decision is now held in a pair of
+   weak inverters that the latch outputs set through their own inverters and
+   PMOS pull-ups, so no node floats. A first version pulled the pair down
+   straight from qa and qb. It loaded them by the held state and gave
+   0.5 mV of hysteresis, which the inverters remove (0.02 mV of offset at
+   typical, nominal). Both samples then finish.
+
 Comparator testbench stopped at fs, -40 C
    The comparator testbench stopped on a strobe edge with the trouble on
    vdd, which it fed through 10 ohm with no decoupling. A node between the
@@ -196,7 +211,8 @@ Comparator testbench stopped at fs, -40 C
    latch left a failing case, and swapping the series order made the latch
    keep its old decision for inputs up to 1.5 mV. The comparator and offset
    testbenches now have 10 pF at each supply pin, as the monitor testbench
-   has, and the run passes.
+   has, and the run passed with the NOR latch. With the present latch the
+   crossed run at fs, -40 C stops again, at 31.5 us on vdd, and stays listed.
 
 Low preamp gain and high noise
    The first cut had a gain of 3.0 and 392 uV of noise. Its 10/2 pair was in

@@ -5,8 +5,8 @@ divides a 1.2 V bench reference with a segmented resistor string and drives
 VOUT from 0 to 2.4 V through a gain-of-2 buffer, so one LSB is 2.34 mV at
 VOUT. At power-up it trims its own midscale offset: the calibration logic holds
 code 512, runs two 6-bit SAR searches of the offset-trim current DAC with the
-comparator inputs swapped between them, and keeps their average, so the
-comparator's own offset cancels.
+comparator inputs swapped between them, and loads their sum plus one in half
+steps, so the comparator's own offset cancels.
 
 ```
 VREF --+-- coarse string, 32 x 1 kohm rppd --+-- VSS
@@ -14,65 +14,85 @@ VREF --+-- coarse string, 32 x 1 kohm rppd --+-- VSS
        +-> FL/FH: fine string, 32 x rhigh, NMOS 5-level tree --> DAC
 DAC --> buffer (+) -- VOUT --+-- 50 pF load
         buffer (-) <- FB <---+ feedback, 2 x 40 kohm rsil
-trim_dac ==> buffer folded nodes           bias ==> buffer, trim_dac, comparator
+trim_dac (7 bits, bit 0 a half step) ==> buffer folded nodes
+bias ==> buffer, trim_dac, comparator
 comparator(VOUT, VREF, swap) --> CMPOUT --> regtap_ctrl (1.2 V logic)
-supply_monitor --> SUPOK --> regtap_ctrl;  CLAMP --> every level shifter
-regtap_ctrl --> 47 level shifters --> SEL[31:0], FINE[4:0], TRIM[5:0], SWAP, CMPCLK, CMPEN, PWREN
+supply_monitor --> SUPOK --> regtap_ctrl;  CLAMP, CLAMPB --> every level shifter
+regtap_ctrl --> 48 level shifters --> SEL[31:0], FINE[4:0], TRIM[6:0], SWAP, CMPCLK, CMPEN, PWREN
 ```
 
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone, that is
-`signoff run signoff/regtap.toml` at the typical, slow_cold, fast_hot and
-slow_hot corners. Every figure is from the schematic, because no block is drawn
-yet. Worst is the worst value over the corners (and over the 8 mismatch
-samples a corner where the row has samples).
+`signoff run` on `signoff/regtap.toml` and `signoff/string_dac.toml` at the
+typical, slow_cold, fast_hot and slow_hot corners. Every block is simulated
+from its schematic except string_dac, which every bench simulates from its
+extracted layout (C only), so each figure of the channel comes from the
+schematic blocks with the extracted string. The drawn string's own row comes
+from the extracted layout alone. Worst is the worst value over the corners,
+and over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Boundary DNL, worst of 31 | <= 0.5 LSB | 0.088 LSB | slow_hot | dnl |
-| Midscale error after calibration, 32 samples | <= 3 LSB | 0.66 LSB | typical | calibration |
-| Midscale error before calibration, same samples | printed | -4.67 to 4.06 LSB | | calibration |
-| Enable to calibrated, settled output | <= 60 us | 49.5 us | slow_cold | channel |
-| Tracking error at codes 32, 528, 1000 | <= 4 LSB | 0.53 LSB | typical | channel |
-| Full-scale error at code 1000 (stretch) | <= 0.5 % | 0.053 % | typical | channel |
+| Boundary DNL at VOUT, worst of 31 | <= 0.5 LSB | 0.089 LSB | slow_hot | dnl |
+| Boundary DNL of the drawn string alone, 4 samples | <= 0.5 LSB | 0.132 LSB | slow_hot | string (string_dac) |
+| Midscale error after calibration, 32 samples | <= 3 LSB | 0.370 LSB in 31 samples; typical sample 2 stops (pending) | fast_hot | calibration |
+| Midscale error before calibration, same samples | printed | -3.00 to 1.38 LSB | | calibration |
+| Highest VOUT from PWREN to ready, 32 samples | <= 1.25 V | 1.234 V in 31 samples | fast_hot | calibration |
+| Enable to calibrated, settled output | <= 60 us | 46.5 us | every corner | channel |
+| Tracking error at codes 32, 528, 1000 | <= 4 LSB | 0.42 LSB | typical | channel |
+| Full-scale error at code 1000 (stretch) | <= 0.5 % | 0.042 % | typical | channel |
+| Highest VOUT from EN to the end of calibration | <= 1.25 V | 1.228 V | fast_hot | channel |
 | Step 480 to 544 and back, to 0.5 LSB | <= 4 us | 1.21 us | slow_cold | settle |
-| Phase margin, 10 to 200 pF | >= 50 deg | 59.6 deg | fast_hot, 200 pF | loop |
-| Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 76.5 uV | slow_cold | noise |
-| Supply plus reference current, code 1023 | <= 300 uA | 159.7 uA | typical only | supply |
-| Bias start-up | <= 10 us | 1.12 us | slow_hot | startup |
-| VDD-good threshold, rising / falling | 2.7 to 2.9 V | 2.84 to 2.86 / 2.75 to 2.76 V | | monitor |
+| Phase margin, 10 to 200 pF | >= 50 deg | 59.5 deg | fast_hot, 200 pF | loop |
+| Phase margin at VOUT 0.075, 1.2 and 2.4 V | >= 50 deg | 57.2 deg | fast_hot, 200 pF, 0.075 V | loop |
+| Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 76.4 uV | slow_cold | noise |
+| Supply plus reference current, code 1023 | <= 300 uA | 165.9 uA | typical only | supply |
+| Bias start-up | <= 10 us | 1.17 us | slow_hot | startup |
+| Bias start-up at VDD 3.6 V, VDDL 1.32 V | <= 10 us | 0.93 us | slow_cold | startup |
+| Operating point against a power-up transient | <= 0.5 LSB | 0.0021 LSB | slow_cold | op |
+| Trim range up and down from code 64 | >= 30 mV | +33.1 / -34.1 mV | slow_cold | trim |
+| Trim search step | <= 1.5 mV | 1.18 mV | fast_hot | trim |
+| Smallest trim half step at the carries | >= 0 mV | 0.52 mV | slow_cold | trim |
+| Comparator offset, 32 samples | <= 6 mV | 4.03 mV | fast_hot | offset |
+| Comparator decision time | <= 100 ns | 5.3 ns | slow_hot | comparator |
+| Comparator input noise (estimate from .noise) | <= 200 uV | 95.5 uV | fast_hot | comparator |
+| VDD-good threshold, rising / falling | 2.7 to 2.9 V | 2.844 to 2.856 / 2.754 to 2.764 V | | monitor |
+| VDDL threshold of CLAMP | 0.6 to 0.95 V | 0.753 to 0.862 V | | monitor |
 | Level shifter at mos_sf, 3.6 V, VDDL 1.08 V, -40 C, 4 samples | <= 100 ns | 7.3 ns | | shifter_corner |
 
-The supply current leaves out the logic, which runs as RTL. The noise is from
-`.noise` of the analog path at its operating point. A single rhigh unit in
-`.noise` gives 27.3 nV/rtHz against 26.0 nV/rtHz for 4kTR of its drawn body,
-so the kit's poly resistors do make thermal noise.
-
-The rows still open, with their reasons, are listed in `signoff/pending`, and
-CI prints that list. The model, the logic bench and reset test, the OpenROAD
-flow and the drawn string are not built yet.
+The drawn string is clean in DRC and matches its schematic in LVS (194
+devices, 45 ports), and it measures 178.75 x 73.10 um with 1.32 pF of
+wiring. The supply current leaves out the logic, which runs as RTL. The
+noise figures come from `.noise` at the operating point, and the
+comparator's is an estimate, because ngspice has no periodic noise
+analysis. One calibration sample stops with a time step too small in the
+simulator, so its rows stay open in `signoff/pending`, as do the model, the
+logic bench and reset test and the OpenROAD flow, which are not built yet.
 
 ## Blocks
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`, built from
 sg13_hv MOS and the kit's rppd, rhigh, rsil and MIM devices. `spice/regtap.spice`
-wires them into the channel.
+wires them into the channel. string_dac is also drawn, by `layout/string_dac.py`
+with the kit's PCells, and every channel bench simulates its extracted netlist.
 
 | Cell | Function |
 |---|---|
-| string_dac | 32 rppd coarse units with dummy ends and one-hot NMOS tap-switch pairs, 32 rhigh fine units across the selected segment, 62-switch NMOS tree |
-| buffer | PMOS-input folded cascode with a floating class-AB output, cascode Miller compensation and trim injection at the folded nodes |
+| string_dac | 32 rppd coarse units with dummy ends and one-hot NMOS tap-switch pairs, 32 rhigh fine units across the selected segment, 62-switch NMOS tree; drawn, 178.75 x 73.10 um |
+| buffer | PMOS-input folded cascode with a floating class-AB output, cascode Miller compensation and trim injection at the folded nodes; its tail is biased from the NMOS side and its output is held off, with VOUT pulled to VSS, until the bias has settled |
 | feedback | 40 kohm + 40 kohm rsil divider for a gain of 2 |
-| trim_dac | 6-bit binary current steering into the buffer's folded nodes |
-| comparator | input swap, PMOS preamp, strong-arm latch, SR latch, output on VDDL |
-| level_shifter | VDDL to VDD, cross-coupled PMOS latch, forced low by CLAMP |
-| bias | beta multiplier with an rppd resistor, start-up and power-down |
-| supply_monitor | SUPOK from VDD good (against VREF), VREF present and VDDL good, CLAMP while VDDL is low |
+| trim_dac | 7-bit binary current steering into the buffer's folded nodes, each bit one device; bit 0 is a half step |
+| comparator | input swap, PMOS preamp, strong-arm latch, SR latch cleared while disabled, output on VDDL |
+| level_shifter | VDDL to VDD, cross-coupled PMOS latch, both outputs, forced low by CLAMP |
+| level_shifter_single | the same with the true output only, for SEL, CMPCLK and CMPEN |
+| bias | beta multiplier with an rppd resistor, switched start-up, power-down |
+| supply_monitor | SUPOK from VDD good (against VREF), VREF present and VDDL good; CLAMP and its complement while VDDL is low |
 
 The calibration logic is `rtl/regtap_ctrl.sv`. In the testbenches it runs in
-ngspice through d_cosim (Icarus), and its outputs reach the level shifters
-through sg13g2_buf_1 cells at transistor level.
+ngspice through d_cosim (Icarus). In the channel bench its outputs reach the
+level shifters through sg13g2_buf_1 cells at transistor level, and in the
+calibration bench through 1 kohm.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -81,8 +101,8 @@ through sg13g2_buf_1 cells at transistor level.
 | supply_ok | in | SUPOK from the supply monitor; low resets the logic |
 | code[9:0] | in | user code, registered every cycle once calibrated |
 | cmp_out | in | comparator decision |
-| sel[31:0], fine[4:0] | out | coarse one-hot and fine code |
-| trim[5:0] | out | offset-trim code |
+| sel[31:0], fine[4:0] | out | coarse one-hot and fine code, each straight from a flop |
+| trim[6:0] | out | offset-trim code in half steps; the searches drive trim[6:1] |
 | swap, cmp_clk, cmp_en | out | comparator control |
 | pwr_en | out | bias, buffer and trim power |
 | ready | out | calibrated output in use |
@@ -91,29 +111,32 @@ through sg13g2_buf_1 cells at transistor level.
 ## Using the project
 
 You need the machine's tools on the PATH: ngspice 45 with d_cosim, Icarus
-Verilog, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with pytest, and
-`signoff`, the sign-off command that this project needs. `signoff` judges the
-project and builds nothing. Only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list in
-`signoff/pending`.
+Verilog, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK under
+`PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that this
+project needs. `signoff` judges the project and builds nothing. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
+is on the pending list in `signoff/pending`.
 
-Run the whole channel at the typical corner and print its figures:
+| Command | What it does |
+|---|---|
+| `make rtl` | compiles the logic for d_cosim |
+| `make layout` | draws string_dac into `build/layout/string_dac.gds` |
+| `make channel` | runs the whole channel at one corner (`CORNER=typical`) and prints its figures |
+| `make test` | runs the project's own tests |
+| `make signoff` | runs every check of `signoff/regtap.toml` |
+| `make sequence` | runs the power-sequencing cases, outside CI |
+| `make crossed` | runs each block's bench at the crossed corners, outside CI |
 
-```
-make channel
-```
-
-Run the project's own tests:
-
-```
-make test
-```
-
-`make signoff` runs every check of `signoff/regtap.toml`, and `.ci/run` does
-what continuous integration does.
+`.ci/run` does what continuous integration does: it builds, tests, runs
+`signoff run` on every configuration in `signoff/`, prints the CPU minutes of
+each run, and prints the pending list.
 
 ## Documents
 
-- `doc/design_review.rst`: the failing cases found in the plan, with their fixes
-  and the runs that cover them.
+- `doc/design_review.rst`: the failing cases found in the reviews, with their
+  fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met while building, with cause and fix.
+- `doc/crossed_corners.rst`: each block at the corner mixes that the locked
+  corners leave out.
+- `doc/sequencing.rst`: the power-sequencing cases and their results.
+- `doc/signoff_cost.rst`: the CPU time of the sign-off, bench by bench.
