@@ -26,9 +26,9 @@ def group_of(run_folder, report_folder):
 
 def run_seconds(command_file):
     # Time a run from its command line, written at the start, to its log's last write
-    log = command_file.with_name("run.log")
+    log = command_file.with_suffix("")
     if not log.is_file():
-        raise ValueError(f"{command_file.parent} has no run.log")
+        raise ValueError(f"{command_file.parent} has no {log.name}")
     seconds = log.stat().st_mtime - command_file.stat().st_mtime
     if seconds < 0:
         raise ValueError(f"{log} is older than its command line")
@@ -51,7 +51,9 @@ def cost(report_folder):
     # A fault's own folder holds the command of its whole copied run, which is
     # timed through the simulations inside it instead.
     totals = defaultdict(lambda: [0, 0.0])
-    for command_file in sorted(report_folder.rglob("run.log.cmd")):
+    # Deck benches log to run.log, command benches to command.log.
+    command_files = list(report_folder.rglob("run.log.cmd")) + list(report_folder.rglob("command.log.cmd"))
+    for command_file in sorted(command_files):
         if command_file.parent.parent.name == "faults":
             continue
         name = group_of(command_file.parent, report_folder)

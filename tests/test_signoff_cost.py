@@ -15,13 +15,13 @@ signoff_cost = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(signoff_cost)
 
 
-def make_run(folder, start, end, log=True):
+def make_run(folder, start, end, log=True, name="run.log"):
     folder.mkdir(parents=True)
-    command = folder / "run.log.cmd"
+    command = folder / f"{name}.cmd"
     command.write_text("ngspice -b run.sp\n")
     os.utime(command, (start, start))
     if log:
-        path = folder / "run.log"
+        path = folder / name
         path.write_text("done\n")
         os.utime(path, (end, end))
 
@@ -32,6 +32,7 @@ def report(tmp_path):
     make_run(folder / "spec" / "dnl" / "typical", 1000, 1030)
     make_run(folder / "spec" / "dnl" / "slow_cold", 1000, 1090)
     make_run(folder / "spec" / "loop" / "typical", 500, 506)
+    make_run(folder / "spec" / "corner_script" / "slow_cold_sample_1", 0, 12, name="command.log")
     make_run(folder / "faults" / "slip", 0, 400)
     make_run(folder / "faults" / "slip" / "run" / "spec" / "dnl" / "typical", 100, 160)
     checks = {"drc": {"status": "pass", "seconds": 30.0},
@@ -47,14 +48,15 @@ def test_sums_each_bench_and_fault(report):
     assert totals["dnl"] == [2, pytest.approx(120.0)]
     assert totals["loop"] == [1, pytest.approx(6.0)]
     assert totals["fault slip"] == [1, pytest.approx(60.0)]
+    assert totals["corner_script"] == [1, pytest.approx(12.0)]
     assert totals["drc check"] == [1, pytest.approx(30.0)]
     assert "lvs check" not in totals and "spec check" not in totals
 
 
 def test_table_total(report):
     text, grand = signoff_cost.table([report])
-    assert grand == pytest.approx(216.0)
-    assert "     - 3.6" in text.splitlines()[-1]
+    assert grand == pytest.approx(228.0)
+    assert "     - 3.8" in text.splitlines()[-1]
 
 
 def test_missing_log_fails(report):
