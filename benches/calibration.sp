@@ -29,6 +29,7 @@ rcode7 0 code7 1k
 rcode8 0 code8 1k
 
 .include logic.inc
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/regtap_cosim.vvp"]
 
 * logic outputs into the shifters through 1 kohm
 * The stdcell drivers of the channel bench are left out here, because the 32

@@ -59,4 +59,4 @@ xdut vdd vddl 0 vref_in vout
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + fine0 fine1 fine2 fine3 fine4 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + swap cmpclk cmpen pwren cmpout supok regtap
-cload vout 0 50p
+cload vout 0 {cload}

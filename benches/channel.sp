@@ -1,5 +1,5 @@
 regtap channel: calibration and code tracking
-.param vdd=3.3 vddl=1.2
+.param vdd=3.3 vddl=1.2 cload=50p
 
 * supplies and bench reference, decoupled with 10 pF at the pin, up from the start
 * The run starts from the operating point with EN low, where the logic holds its reset state.
@@ -38,6 +38,7 @@ vcode9 code9_s 0 pwl(0 {vddl} 59u {vddl} 59.005u 0 69u 0 69.005u {vddl})
 rcode9 code9_s code9 1k
 
 .include channel.inc
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/regtap_cosim.vvp"]
 
 * XSPICE devices lower trtol to 1. Restoring 7 cut the timepoints by 40 % with the same figures.
 .options xtrtol=7

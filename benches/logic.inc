@@ -5,12 +5,11 @@ abridge_in [cmpout code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 s
 + [cmpout_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d supok_d en_d clk_d] bridge_in
 .model bridge_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=100p fall_delay=100p
 
-* calibration logic
+* calibration logic, its model in the deck
 actrl [cmpout_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d supok_d en_d clk_d]
 + [sel31_d sel30_d sel29_d sel28_d sel27_d sel26_d sel25_d sel24_d sel23_d sel22_d sel21_d sel20_d sel19_d sel18_d sel17_d sel16_d
 + sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + cal_sat_d ready_d pwren_d cmpen_d cmpclk_d swap_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d fine4_d fine3_d fine2_d fine1_d fine0_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/regtap_cosim.vvp"]
 
 * logic outputs at VDDL
 abridge_out [sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d sel16_d sel17_d sel18_d sel19_d sel20_d sel21_d sel22_d sel23_d sel24_d

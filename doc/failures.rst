@@ -30,10 +30,11 @@ Whole-chip operating point fails
    supply monitor's NAND, and gave up. With PWREN low, every gmin and source
    stepping also failed on the floating nodes of the powered-down bias, buffer
    and comparator. The decks now use Sparse 1.3, and ``rshunt=1e12`` in the
-   sign-off options puts 1 Tohm from every node to ground, which moves no
-   figure (1.2 pA on a 31 nA fine string). The operating point converges
-   powered up and powered down, and it agrees with a power-up transient within
-   0.001 LSB at midscale (``op`` bench). The comparator's output latch had no
+   sign-off options puts 1 Tohm from every node to ground, far below the
+   currents that set a figure (1.2 pA against a 31 nA fine string). The
+   operating point converges powered up and powered down, and it agrees with a
+   power-up transient within 0.0021 LSB at every corner (``op`` bench in the
+   sign-off run, schematic with the extracted string). The comparator's output latch had no
    defined state at power-up, so it is now cleared while the comparator is
    disabled.
 
@@ -103,8 +104,9 @@ Overshoot with VDD rising after EN, and after a short EN pulse
    leakage leaves pb near VDD. The output stage is now held off, with gp at
    VDD and VOUT pulled to VSS, until a node discharged by a copy of the sink
    bias into 0.5 pF releases it, 4 to 7 us after the bias is up. The
-   buffer-alone sequencing decks then give 1.2007 to 1.2024 V at first
-   power-up and 1.03 to 1.207 V at restart over the four corners.
+   buffer-alone sequencing runs then give at most 1.230 V at first power-up
+   and 1.207 V at restart over the four corners (``make sequence``,
+   schematic).
 
 Slew too low for the bandwidth
    With an undegenerated input pair, 0.5 MHz of loop bandwidth needed about
