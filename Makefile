@@ -61,3 +61,20 @@ $(SEQUENCE_VVP): $(BUILD)/rtl/%.vvp: sim/%.sv sim/regtap_cosim.sv $(RTL)
 .PHONY: sequence
 sequence: $(COSIM) $(SEQUENCE_VVP) $(LAYOUT)
 	$(PYTHON) sequence/run.py $(CASES)
+
+# datasheet curves from a sign-off run (needs matplotlib)
+RUN ?= $(BUILD)/signoff/regtap
+.PHONY: plots
+plots: $(LAYOUT)
+	$(PYTHON) scripts/plots.py $(RUN)
+
+# electrical table of the datasheet from a sign-off run
+TITLE ?= From the sign-off run in $(RUN).
+.PHONY: table
+table:
+	$(PYTHON) scripts/datasheet_table.py $(CONFIG) $(RUN) "$(TITLE)"
+
+# place and route the calibration logic, results in build/flow
+.PHONY: flow
+flow:
+	flow/run.sh $(BUILD)/flow

@@ -47,6 +47,9 @@ rcode9 code9_s code9 1k
 .control
 tran 100n 78u
 
+* write the output and the trim code for the datasheet curves
+wrdata channel_wave.txt v(vout) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+
 * settled output at each code
 meas tran t_en when v(en)=0.5 rise=1
 meas tran t_ready when v(ready)=0.5 rise=1

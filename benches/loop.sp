@@ -66,6 +66,9 @@ let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
 
+* write the loop gain for the datasheet curves
+wrdata loop_gain.txt tdb tph
+
 meas ac dc_gain_db find tdb at=0.1
 meas ac unity_hz when tdb=0
 meas ac phase_at_unity find tph when tdb=0

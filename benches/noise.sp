@@ -17,6 +17,11 @@ op
 
 * noise at VOUT, integrated from 10 Hz to 100 kHz
 noise v(vout) vref dec 20 10 100k
+
+* write the density for the datasheet curves
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
+
 setplot noise2
 let vout_noise_uv = onoise_total * 1e6
 print vout_noise_uv

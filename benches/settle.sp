@@ -85,6 +85,9 @@ cl vout 0 50p
 save v(vout)
 tran 20n 25u
 
+* write the output for the datasheet curves
+wrdata settle_wave.txt v(vout)
+
 * final values at the end of each hold
 meas tran v480 find v(vout) at=4.9u
 meas tran v544 find v(vout) at=9.9u

@@ -69,6 +69,17 @@ Slow code sweep for DNL
    at boundary 1 (scratch runs at typical). It costs about 150 timepoints a
    code, so a run of it takes longer than a run of the channel bench.
 
+Code changes with slower edges stopped the DNL transient
+   With ``rusage all`` and the time vector written out, the dnl deck at
+   typical took 7,841 accepted and 2,604 rejected timepoints, and 6,221 of the
+   accepted ones lie in the first 15 ns after one of the 63 code changes, so
+   the 5 us hold costs almost nothing. Driving the select and fine inputs
+   with 50 ns edges instead of 5 ns stopped the run with a time step too
+   small on vref_in at 5.015 us, during the first code change. The cause is
+   not found. It is the node and the moment where the crossed ff/wcs run
+   stops, so the deck keeps its 5 ns edges and the item stays listed
+   (``crossed_dnl_stop``).
+
 Measures that read zero
    ``meas avg`` over a window that held no timepoint returned 0 instead of
    failing. The held-code benches (dnl, trim) use ``find ... at=`` at the end

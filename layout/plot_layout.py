@@ -1,6 +1,6 @@
 # string_dac layout picture
 #
-# doc/string_dac_layout.png is written by this script from
+# doc/plots/string_dac_layout.png is written by this script from
 # build/layout/string_dac.gds (make layout) with the kit's layer colours.
 
 import os
@@ -12,7 +12,7 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (14, 0), (28, 0), (44, 0)}
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/string_dac.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/string_dac_layout.png"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/string_dac_layout.png"
 
 # load the layout with the kit's colours
 view = lay.LayoutView()
