@@ -52,8 +52,8 @@ Plan review
        SUPOK is low and released through two flops. Done.
      - ``tests/test_cosim.py`` checks the release timing; ``make sequence``
        (VDD after EN, EN pulsed during calibration, both pass); the 100 us
-       ramp on the present buffer and a logic bench case with supply_ok
-       falling are open
+       ramp on the present buffer is open; the logic bench drops en and
+       supply_ok in every state (row ``logic_bench``)
    * - R4
      - With VDD up and VDDL absent the level shifters start at random and two
        taps can be joined, drawing about 1.4 mA from VREF.
@@ -69,8 +69,8 @@ Plan review
      - Budget of 0.10 LSB for leakage at boundary 1, tap switches sized for
        Ioff of 7 nA or less. The worst boundary at fast_hot is 0.068 LSB in
        the dnl bench through the level shifters, within the budget. The
-       model's leakage term is open.
-     - dnl bench at fast_hot prints ``dnl_b1``; model_agreement is open
+       model takes the off-switch leakage from a block run at each corner.
+     - dnl bench at fast_hot prints ``dnl_b1``; row ``model_agreement``
    * - R6
      - A 20 us VDD ramp against a 10 us start-up row fails whatever the design.
      - medium
@@ -85,8 +85,8 @@ Plan review
        1.07 LSB.
      - low
      - Coarse rppd units of at least 3 um by 11.3 um. Done in the string. The
-       INL row is open with the model.
-     - inl row (model), open
+       model's block run measures a unit sigma of 0.277 %.
+     - stretch row ``inl`` (model)
 
 Second review
 -------------
@@ -165,8 +165,8 @@ blocks and the extracted string, unless another run is named.
      - A seventh trim bit of half a step, loaded only by the average
        A + B + 1 in half steps. The searches drive trim[6:1] with trim[0]
        low.
-     - calibration bench prints ``error_signed_lsb``; logic bench cases come
-       with the logic bench
+     - calibration bench prints ``error_signed_lsb``; row ``logic_bench``
+       checks the average against known answers
    * - C3
      - The operating point of the whole channel did not converge, so every
        channel bench ramped VDD from zero under uic.
@@ -196,7 +196,7 @@ blocks and the extracted string, unless another run is named.
        pulse a third segment for a gate delay.
      - low
      - sel and fine are registers loaded from the code in the run state.
-     - the logic bench checks one-hot after every edge when it is built
+     - row ``logic_bench`` checks one-hot after every clock edge
    * - C7
      - VOUT overshot to 2.80 V for about 0.8 us when PWREN rose at
        slow_cold.
@@ -225,8 +225,8 @@ Review of the revised plan
      - high
      - The half-step seventh bit with A + B + 1, whose sum runs from 1 to
        127.
-     - logic bench cases at both saturated ends and with A = B, when it is
-       built
+     - row ``logic_bench``, cases at both saturated ends, with A = B and
+       with A + B odd
    * - P2
      - With PWREN low VOUT discharged only through 80 kohm, so a short EN
        pulse from code 1023 left VOUT near 2 V when the buffer restarted.

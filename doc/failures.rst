@@ -168,6 +168,17 @@ Calibration sample too slow
    about 100 timepoints. Raising trtol to 10 stopped a run with a time step
    too small on vref_in, so the default was kept.
 
+Calibration sample stopped where the average is loaded
+   Mismatch sample 2 at typical stopped with a time step too small at
+   42.51 us, just after the clock edge that loads the average, and ngspice
+   named no node. Three changes were run on that sample alone (scratch runs
+   of the calibration bench at typical, samples 1 and 2). 1 nF instead of
+   10 pF at vref_in stopped at the same time. 3 ns instead of 1 ns edges on
+   the logic's output bridges ran it, as did xtrtol 5 instead of 7, each in
+   about 300 s with the same figures (error after calibration 0.139 to
+   0.180 LSB). The bench now uses xtrtol 5, which leaves the stimulus as it
+   was and only tightens the time-step control.
+
 Searches in the control block stopped the transient
    A calibration bench that ran the two searches in its control block,
    pausing the transient at each decision edge with ``stop when time =`` and
