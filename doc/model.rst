@@ -64,7 +64,7 @@ Mismatch and INL
 ----------------
 
 Each draw scales every coarse and fine unit by 1 + sigma N(0, 1), with the
-unit sigmas measured at the corner. The INL of a draw is the worst |INL| over
+unit sigmas measured at the corner. The INL of a draw is the worst absolute INL over
 codes 32 to 1023 against the line through codes 32 and 1023. The figure is
 the 99.7th percentile (nearest rank) of 1000 draws from a fixed seed. The
 leakage shift of the nominal string is added to every draw.

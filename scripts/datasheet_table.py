@@ -62,18 +62,31 @@ def typical_text(places):
     # Take the typical corner without mismatch, or the range of its places
     typical = [value for where, value, _ in places if where.split()[0] == "typical" and "sample" not in where]
     if not typical:
-        return "not run"
+        return ""
     low, high = min(typical), max(typical)
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
-def source_text(row, places):
-    if row["figure"].startswith("model."):
+def uses_extracted_string(run, bench):
+    # Look for the extracted string in any run folder of the bench
+    if run is None:
+        return False
+    return any("extracted" in path.read_text() for path in (run / "spec" / bench).glob("*/cells.spice"))
+
+
+def source_text(row, places, run=None):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
         return "model"
-    return ", ".join(sorted({netlist for _, _, netlist in places}))
+    netlists = sorted({netlist for _, _, netlist in places})
+    if netlists == ["configured"]:
+        return {"logic": "RTL in Icarus", "flow": "routed logic"}.get(bench, "command")
+    if netlists == ["schematic"] and uses_extracted_string(run, bench):
+        return "schematic, extracted string"
+    return ", ".join(netlists)
 
 
-def table(rows, values):
+def table(rows, values, run=None):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 34 10 9 9 9 7 22", "",
              "   * - Parameter", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
              "     - Source"]
@@ -87,9 +100,11 @@ def table(rows, values):
         else:
             numbers = [value for _, value, _ in places]
             cells = [about, limit_text(row), number(min(numbers)), typical_text(places),
-                     number(max(numbers)), row.get("unit", ""), source_text(row, places)]
+                     number(max(numbers)), row.get("unit", ""), source_text(row, places, run)]
+        # Escape bars, which reStructuredText reads as substitutions
+        cells = [str(cell).replace("|", "\\|") for cell in cells]
         lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -101,7 +116,7 @@ def main():
     rows = read_rows(config)
     values = read_values(run / "spec" / "values.csv")
     text = (".. Written by scripts/datasheet_table.py from the sign-off run named below.\n\n"
-            f"{title}\n\n" + table(rows, values))
+            f"{title}\n\n" + table(rows, values, run))
     out = Path("doc/electrical.rst")
     out.write_text(text)
     print(f"datasheet_table: wrote {out}, {len(rows)} rows", flush=True)

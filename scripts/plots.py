@@ -6,12 +6,14 @@
 # layout/plot_layout.py, whose picture it places there too. Run it as
 # `make plots RUN=build/signoff/regtap`.
 
-import csv
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet_table  # noqa: E402
 
 LSB_MV = 2400.0 / 1024
 SIZE = (5.0, 3.0)
@@ -25,18 +27,7 @@ def fail(message):
 
 def read_values(run):
     # Read every row's value at every corner and sample
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        fail(f"no {path}")
-    rows = {}
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except (KeyError, ValueError):
-                fail(f"unreadable line in {path}: {record}")
-            rows.setdefault(record["row"], []).append((record["where"], value))
-    return rows
+    return datasheet_table.read_values(run / "spec" / "values.csv")
 
 
 def worst_where(rows, name, largest=True):
@@ -180,7 +171,7 @@ def plot_loop(run, rows, out):
 
 
 def plot_noise(run, rows, out):
-    where = worst_where(rows, "noise")
+    where = worst_where(rows, "output_noise")
     path = run_folder(run, "noise", where) / "noise_density.txt"
     frequency, density = read_columns(path, [0, 1])
     figure, axis = pyplot().subplots(figsize=SIZE)

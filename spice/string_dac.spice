@@ -3,7 +3,7 @@
 .subckt string_dac vref vss selh0 selh1 selh2 selh3 selh4 selh5 selh6 selh7 selh8 selh9 selh10 selh11 selh12 selh13 selh14 selh15 selh16 selh17 selh18 selh19 selh20 selh21 selh22 selh23 selh24 selh25 selh26 selh27 selh28 selh29 selh30 selh31 fineh0 fineh1 fineh2 fineh3 fineh4 finehb0 finehb1 finehb2 finehb3 finehb4 dac
 
 * divide VREF into 32 segments
-* 3/11.3: Ru 1.0k, unit sigma 0.26 % for INL
+* 3/11.3: Ru 1.0k, unit sigma about 0.28 % for INL
 xru0 tap1 vss vss rppd w=3u l=11.3u
 xru1 tap2 tap1 vss rppd w=3u l=11.3u
 xru2 tap3 tap2 vss rppd w=3u l=11.3u

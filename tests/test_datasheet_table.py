@@ -27,6 +27,8 @@ def cells_of(text):
             cells.append(stripped[4:])
         elif stripped.startswith("- "):
             cells.append(stripped[2:])
+        elif stripped == "-":
+            cells.append("")
     return cells[7:]
 
 
@@ -72,3 +74,26 @@ def test_garbled_or_missing_values_fail(tmp_path):
         datasheet_table.read_values(path)
     with pytest.raises(SystemExit):
         datasheet_table.read_values(tmp_path / "absent.csv")
+
+
+def test_source_names_the_extracted_string(tmp_path):
+    print("the source names the extracted string, the RTL and the routed logic")
+    folder = tmp_path / "spec" / "dnl" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* string_dac, extracted by Magic\n")
+    (tmp_path / "spec" / "loop" / "typical").mkdir(parents=True)
+    (tmp_path / "spec" / "loop" / "typical" / "cells.spice").write_text("* buffer\n")
+    dnl = {"name": "boundary_dnl", "figure": "dnl.boundary_dnl_lsb"}
+    loop = {"name": "phase_margin", "figure": "loop.phase_margin_deg"}
+    logic = {"name": "logic_bench", "figure": "logic.failures"}
+    assert datasheet_table.source_text(dnl, [("typical", 0.04, "schematic")], tmp_path) == "schematic, extracted string"
+    assert datasheet_table.source_text(loop, [("typical", 70.0, "schematic")], tmp_path) == "schematic"
+    assert datasheet_table.source_text(logic, [("typical", 0.0, "configured")], tmp_path) == "RTL in Icarus"
+
+
+def test_bars_escaped_and_sampled_rows_have_no_typ(tmp_path):
+    print("bars are escaped, and a row with samples only has no Typ")
+    row = {"name": "midscale_error", "figure": "calibration.error_after_lsb", "max": 3, "about": "|VOUT - 1.2 V|"}
+    text = table_of(tmp_path, ["midscale_error,typical sample 1,0.14,LSB,schematic"], [row])
+    assert "\\|VOUT - 1.2 V\\|" in text
+    assert cells_of(text)[3] == ""

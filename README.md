@@ -23,29 +23,33 @@ regtap_ctrl --> 48 level shifters --> SEL[31:0], FINE[4:0], TRIM[6:0], SWAP, CMP
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone, that is
-`signoff run` on `signoff/regtap.toml` and `signoff/string_dac.toml` at the
-typical, slow_cold, fast_hot and slow_hot corners. Every block is simulated
-from its schematic except string_dac, which every bench simulates from its
-extracted layout (C only), so each figure of the channel comes from the
-schematic blocks with the extracted string. The drawn string's own row comes
-from the extracted layout alone. Worst is the worst value over the corners,
-and over the mismatch samples where the row has them.
+The figures below come from the release run of 2026-12-21, that is
+`signoff run --release` on `signoff/regtap.toml` and `signoff/string_dac.toml`
+at commit d0303b0, at the typical, slow_cold, fast_hot and slow_hot corners.
+Every block is simulated from its schematic except string_dac, which every
+channel bench simulates from its extracted layout (C only). The drawn
+string's own row comes from the extracted layout alone, the model's rows from
+the model with its own transistor run, and the logic rows from the RTL in
+Icarus and the routed logic. Worst is the worst value over the corners, and
+over the mismatch samples where the row has them. `doc/datasheet.rst` gives
+the least, typical and greatest value of every row.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Boundary DNL at VOUT, worst of 31 | <= 0.5 LSB | 0.089 LSB | slow_hot | dnl |
 | Boundary DNL of the drawn string alone, 4 samples | <= 0.5 LSB | 0.132 LSB | slow_hot | string (string_dac) |
-| Midscale error after calibration, 32 samples | <= 3 LSB | 0.370 LSB in 31 samples; typical sample 2 stops (pending) | fast_hot | calibration |
+| Model against transistors, worst boundary DNL | <= 0.1 LSB | 0.015 LSB | slow_cold | model |
+| INL, codes 32 to 1023, 99.7th percentile of 1000 draws (stretch) | <= 1 LSB | 0.852 LSB | fast_hot | model |
+| Midscale error after calibration, 32 samples | <= 3 LSB | 0.370 LSB | fast_hot | calibration |
 | Midscale error before calibration, same samples | printed | -3.00 to 1.38 LSB | | calibration |
-| Highest VOUT from PWREN to ready, 32 samples | <= 1.25 V | 1.234 V in 31 samples | fast_hot | calibration |
+| Highest VOUT from PWREN to ready, 32 samples | <= 1.25 V | 1.234 V | fast_hot | calibration |
 | Enable to calibrated, settled output | <= 60 us | 46.5 us | every corner | channel |
 | Tracking error at codes 32, 528, 1000 | <= 4 LSB | 0.42 LSB | typical | channel |
 | Full-scale error at code 1000 (stretch) | <= 0.5 % | 0.042 % | typical | channel |
 | Highest VOUT from EN to the end of calibration | <= 1.25 V | 1.228 V | fast_hot | channel |
 | Step 480 to 544 and back, to 0.5 LSB | <= 4 us | 1.21 us | slow_cold | settle |
 | Phase margin, 10 to 200 pF | >= 50 deg | 59.5 deg | fast_hot, 200 pF | loop |
-| Phase margin at VOUT 0.075, 1.2 and 2.4 V | >= 50 deg | 57.2 deg | fast_hot, 200 pF, 0.075 V | loop |
+| Phase margin at VOUT 0.075, 1.2 and 2.4 V | >= 50 deg | 57.1 deg | fast_hot, 200 pF, 0.075 V | loop |
 | Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 76.4 uV | slow_cold | noise |
 | Supply plus reference current, code 1023 | <= 300 uA | 165.9 uA | typical only | supply |
 | Bias start-up | <= 10 us | 1.17 us | slow_hot | startup |
@@ -57,18 +61,23 @@ and over the mismatch samples where the row has them.
 | Comparator offset, 32 samples | <= 6 mV | 4.03 mV | fast_hot | offset |
 | Comparator decision time | <= 100 ns | 5.3 ns | slow_hot | comparator |
 | Comparator input noise (estimate from .noise) | <= 200 uV | 95.5 uV | fast_hot | comparator |
-| VDD-good threshold, rising / falling | 2.7 to 2.9 V | 2.844 to 2.856 / 2.754 to 2.764 V | | monitor |
+| VDD-good threshold, rising / falling | 2.7 to 2.9 V | 2.843 to 2.856 / 2.754 to 2.764 V | | monitor |
 | VDDL threshold of CLAMP | 0.6 to 0.95 V | 0.753 to 0.862 V | | monitor |
 | Level shifter at mos_sf, 3.6 V, VDDL 1.08 V, -40 C, 4 samples | <= 100 ns | 7.3 ns | | shifter_corner |
+| Failed checks of the logic testbench | 0 | 0 | | logic |
+| Unknown output bits after reset | 0 | 0 | | logic |
+| Setup / hold slack at slow and fast, 5 % derate, 1 MHz | >= 0 ns | 19.5 / 0.112 ns | | flow |
+| Violations after detailed routing | 0 | 0 | | flow |
 
 The drawn string is clean in DRC and matches its schematic in LVS (194
 devices, 45 ports), and it measures 178.75 x 73.10 um with 1.32 pF of
-wiring. The supply current leaves out the logic, which runs as RTL. The
-noise figures come from `.noise` at the operating point, and the
-comparator's is an estimate, because ngspice has no periodic noise
-analysis. One calibration sample stops with a time step too small in the
-simulator, so its rows stay open in `signoff/pending`, as do the model, the
-logic bench and reset test and the OpenROAD flow, which are not built yet.
+wiring. The routed logic has 518 standard cells in 8072 um2 and draws
+8.67 uW at 1 MHz at the fast corner, which the supply row leaves out because
+the logic runs as RTL in the benches. The noise figures come from `.noise` at
+the operating point, and the comparator's is an estimate, because ngspice has
+no periodic noise analysis. The setup slack is that of the 20 ns bound on the
+asynchronous en and supply_ok inputs; the worst clocked path has 497.6 ns.
+The rows that are open are listed in `signoff/pending` and in the datasheet.
 
 ## Blocks
 
@@ -111,9 +120,10 @@ calibration bench through 1 kohm.
 ## Using the project
 
 You need the machine's tools on the PATH: ngspice 45 with d_cosim, Icarus
-Verilog, KLayout's Python module in `$PYTHON_EXE`, the IHP SG13G2 PDK under
-`PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command that this
-project needs. `signoff` judges the project and builds nothing. Only a last
+Verilog, OpenROAD and Yosys with the OpenROAD-flow-scripts in `$FLOW_HOME`
+(default `/opt/orfs/flow`), KLayout with its Python module in `$PYTHON_EXE`,
+the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the
+sign-off command that this project needs. `signoff` judges the project and builds nothing. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 is on the pending list in `signoff/pending`.
 
@@ -124,6 +134,9 @@ is on the pending list in `signoff/pending`.
 | `make channel` | runs the whole channel at one corner (`CORNER=typical`) and prints its figures |
 | `make test` | runs the project's own tests |
 | `make signoff` | runs every check of `signoff/regtap.toml` |
+| `make flow` | places and routes the calibration logic with the stock OpenROAD flow into `build/flow` |
+| `make plots RUN=build/signoff/regtap` | draws the datasheet curves into `doc/plots` from a sign-off run (needs matplotlib) |
+| `make table RUN=build/signoff/regtap TITLE="..."` | writes the datasheet's electrical table, `doc/electrical.rst`, from a sign-off run |
 | `make sequence` | runs the power-sequencing cases, outside CI |
 | `make crossed` | runs each block's bench at the crossed corners, outside CI |
 
@@ -133,6 +146,10 @@ each run, and prints the pending list.
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide, with pins, operation, the electrical
+  characteristics and the main curves.
+- `doc/model.rst`: the error and noise model and its figures.
+- `doc/flow.rst`: the OpenROAD flow of the calibration logic.
 - `doc/design_review.rst`: the failing cases found in the reviews, with their
   fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met while building, with cause and fix.
