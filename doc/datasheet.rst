@@ -265,5 +265,5 @@ CI prints after every run.
 - At crossed corners that the sign-off does not run, the trim range is
   27.6 mV up and 28.5 mV down against 30 mV, and the dnl and comparator
   testbenches stop with a time step too small (``doc/crossed_corners.rst``).
-- The whole sign-off takes about 300 CPU minutes against its budget of 180
+- The whole sign-off takes 417 CPU minutes against its budget of 180
   (``doc/signoff_cost.rst``).

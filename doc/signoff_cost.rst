@@ -11,18 +11,14 @@ times each simulation from its command line to the last write of its log,
 which is its CPU time when no more runs than cores are going, and it takes
 the layout checks from the report. Nothing in CI gates on these times.
 
-The table below comes from the release run of 2026-12-21 (``signoff run
---release`` on both configurations at commit d0303b0, on an 8-core machine
-with nothing else running), made with ``scripts/signoff_cost.py`` from that
-run's folders. That run was not timed by ``time``, so its total is the sum of
-the runs' own times, 439.0 minutes. Up to eight simulations and the two
-threads of the flow shared the eight cores, so each run's time is longer than
-its CPU time. The CI run before the model, the logic bench and the flow were
-added measured 235.7 CPU minutes against 236.2 minutes of runs, when the same
-benches took about two thirds of the times below (the dnl bench 29.9 minutes
-against 46.8, the channel bench 26.4 against 36.1). The sign-off is therefore
-about 300 CPU minutes, roughly 120 minutes or two thirds over the budget of
-180. The CPU minutes of the present CI run are printed by ``.ci/run``.
+The figures come from the CI run of 2026-12-21 on a clean clone of commit
+1f81056, on an 8-core machine with nothing else running. Its ``== cpu``
+lines gave 413.3 CPU minutes (69.9 minutes of wall time) for
+``signoff/regtap.toml`` and 3.9 CPU minutes (0.7 minutes of wall time) for
+``signoff/string_dac.toml``, so 417.2 CPU minutes in all, 237 minutes or
+132 % over the budget of 180. The table was made with
+``scripts/signoff_cost.py`` from that run's folders, and its runs add up to
+423.0 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -34,35 +30,35 @@ about 300 CPU minutes, roughly 120 minutes or two thirds over the budget of
    * - regtap
      - calibration
      - 32
-     - 213.1
+     - 204.6
    * - regtap
      - channel
      - 4
-     - 36.1
+     - 33.4
    * - regtap
      - comparator
      - 4
-     - 1.1
+     - 1.4
    * - regtap
      - dnl
      - 4
-     - 46.8
+     - 37.8
    * - regtap
      - fault buffer_compensation
      - 12
-     - 0.5
+     - 0.6
    * - regtap
      - fault calibration_average_low
      - 1
-     - 0.0
+     - 0.1
    * - regtap
      - fault select_shifter_on_vddl
      - 4
-     - 42.3
+     - 44.2
    * - regtap
      - flow
      - 1
-     - 4.5
+     - 4.7
    * - regtap
      - logic
      - 1
@@ -70,31 +66,31 @@ about 300 CPU minutes, roughly 120 minutes or two thirds over the budget of
    * - regtap
      - loop
      - 36
-     - 1.8
+     - 1.9
    * - regtap
      - model
      - 4
-     - 43.6
+     - 45.2
    * - regtap
      - monitor
      - 4
-     - 2.6
+     - 2.9
    * - regtap
      - noise
      - 4
-     - 5.7
+     - 5.0
    * - regtap
      - offset
      - 32
-     - 4.6
+     - 5.6
    * - regtap
      - op
      - 4
-     - 9.4
+     - 9.5
    * - regtap
      - settle
      - 4
-     - 9.4
+     - 8.3
    * - regtap
      - shifter_corner
      - 4
@@ -102,7 +98,7 @@ about 300 CPU minutes, roughly 120 minutes or two thirds over the budget of
    * - regtap
      - startup
      - 5
-     - 1.7
+     - 1.6
    * - regtap
      - supply
      - 1
@@ -110,7 +106,7 @@ about 300 CPU minutes, roughly 120 minutes or two thirds over the budget of
    * - regtap
      - trim
      - 4
-     - 10.3
+     - 10.9
    * - string_dac
      - drc check
      - 1
@@ -126,21 +122,25 @@ about 300 CPU minutes, roughly 120 minutes or two thirds over the budget of
    * - string_dac
      - string
      - 16
-     - 4.0
+     - 3.8
    * - total
      -
      -
-     - 439.0
+     - 423.0
 
 Where the time goes
 -------------------
 
-The calibration bench is about half of the run: 32 mismatch samples, each
-about 4.5 CPU minutes against the 2.5 minutes planned. The dnl deck comes
-next, because it runs three times at each corner (its own row, the model's
-own transistor run and the select-shifter fault), about 90 CPU minutes in
-all, and then the channel bench. The flow takes about 5 CPU minutes, and the
-logic bench and reset test a few seconds.
+The calibration bench is about half of the run: 32 mismatch samples at
+about 6.4 minutes each, against the 2.5 minutes planned. In the CI run before
+the model, the logic bench and the flow were added, the same samples took
+4.5 minutes, and the benches that did not change (channel, dnl) took about
+26 % longer here than there. The rest of the calibration bench's rise,
+roughly 13 %, is the tighter time-step control (xtrtol 5 instead of 7) that lets every
+sample finish. The dnl deck comes next, because it runs three times at each
+corner (its own row, the model's own transistor run and the select-shifter
+fault), 127 minutes in all, and then the channel bench. The flow takes about
+5 minutes, and the logic bench and reset test a few seconds.
 
 The first cut took 428 CPU minutes. Its calibration sample took 458 s and
 its channel run about 16 minutes. The levers that were used are fewer idle
