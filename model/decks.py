@@ -104,6 +104,16 @@ def mismatch_deck(drawn, header, count=MISMATCH_UNITS):
     return deck("unit mismatch", [header], body, ["op"] + print_lines(names)), names
 
 
+def on_switch_rows(body, names, tag, instance, gate, parameters):
+    # Add one on switch at every tap voltage, its drain current read
+    for tap in range(SEGMENTS + 1):
+        low = tap_volts(tap)
+        body += [f"vs{tag}{tap} s{tag}{tap} 0 {low:.9g}",
+                 f"vd{tag}{tap} d{tag}{tap} 0 {low + SWITCH_VDS:.9g}",
+                 f"x{instance}{tap} d{tag}{tap} {gate} s{tag}{tap} 0 sg13_hv_nmos {parameters}"]
+        names.append(f"i(vd{tag}{tap})")
+
+
 def switch_deck(drawn, header, netlist, leakage=True):
     """Tap switches on and off across the taps, gates driven by the select level shifters
 
@@ -119,18 +129,8 @@ def switch_deck(drawn, header, netlist, leakage=True):
     names = ["v(gate_on)", "v(gate_off)", "v(tree_on)"]
     kinds = sorted(set(drawn.switch_low + drawn.switch_high))
     for kind, parameters in enumerate(kinds):
-        for tap in range(SEGMENTS + 1):
-            low = tap_volts(tap)
-            body += [f"vsk{kind}_{tap} sk{kind}_{tap} 0 {low:.9g}",
-                     f"vdk{kind}_{tap} dk{kind}_{tap} 0 {low + SWITCH_VDS:.9g}",
-                     f"xon{kind}_{tap} dk{kind}_{tap} gate_on sk{kind}_{tap} 0 sg13_hv_nmos {parameters}"]
-            names.append(f"i(vdk{kind}_{tap})")
-    for tap in range(SEGMENTS + 1):
-        low = tap_volts(tap)
-        body += [f"vst{tap} st{tap} 0 {low:.9g}",
-                 f"vdt{tap} dt{tap} 0 {low + SWITCH_VDS:.9g}",
-                 f"xtree{tap} dt{tap} tree_on st{tap} 0 sg13_hv_nmos {drawn.tree}"]
-        names.append(f"i(vdt{tap})")
+        on_switch_rows(body, names, f"k{kind}_", f"on{kind}_", "gate_on", parameters)
+    on_switch_rows(body, names, "t", "tree", "tree_on", drawn.tree)
     if leakage:
         usual = most_common(drawn.switch_low + drawn.switch_high)
         for lower in range(SEGMENTS + 1):
