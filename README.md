@@ -21,6 +21,80 @@ supply_monitor --> SUPOK --> regtap_ctrl;  CLAMP, CLAMPB --> every level shifter
 regtap_ctrl --> 48 level shifters --> SEL[31:0], FINE[4:0], TRIM[6:0], SWAP, CMPCLK, CMPEN, PWREN
 ```
 
+## Set-up
+
+Two commands set up a fresh clone and check it:
+
+```
+make test
+make channel
+```
+
+`make test` compiles the calibration logic for d_cosim, installs pytest and
+matplotlib from PyPI into `build/venv` (made with `/usr/bin/python3 -m venv`)
+and runs the tests in `tests/`. The venv is installed once and reused by later
+runs and by `make plots`, and it is installed again only when its package list
+in the `Makefile` changes. A test run that collects no test fails.
+
+`make channel` compiles the logic, draws the string core into
+`build/layout/string_dac.gds` and runs the channel bench at one corner
+(`CORNER=typical` unless you set it), which takes about 8 CPU minutes. The
+bench simulates the string from its extracted layout and every other block
+from its schematic, with regtap_ctrl in Icarus through d_cosim. The run is
+left in `build/channel/CORNER`.
+
+The machine must have these tools:
+
+- ngspice 45 with d_cosim
+- Icarus Verilog
+- OpenROAD and Yosys, with the OpenROAD-flow-scripts in `$FLOW_HOME`
+  (default `/opt/orfs/flow`)
+- KLayout, with its Python module in `$PYTHON_EXE` (default
+  `/opt/eda/bin/python`)
+- the IHP SG13G2 PDK under `PDK_ROOT`
+- Python 3, as `/usr/bin/python3` with its venv module for the venv and as
+  `python3` on the PATH for the benches' scripts
+- `signoff`, the sign-off command that this project needs.
+
+`signoff` judges the project and builds nothing. Only a last line of
+`SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that every failure is on
+the pending list in `signoff/pending`. Every bench runs through `signoff sim`,
+which supplies the models, the corner, the mismatch seed and the cells.
+
+Each row of the results below is reproduced by the command next to it. The
+benches with the string need `make layout` first, and those with the logic
+need `make rtl`. `--corner` puts its corners in place of those of every row
+of the bench, so the start-up command at four corners also runs the 3.6 V
+point at each of them. A command runs one simulation at a time unless you add
+`-j 2` or more. The last column is the CPU time of one run in the CI run
+recorded in `doc/signoff_cost.rst`, so a command takes about that many
+minutes times its runs.
+
+| Results rows | Command | Runs | CPU minutes a run (from the sign-off cost record) |
+|---|---|---|---|
+| Boundary DNL at VOUT | `signoff sim signoff/regtap.toml dnl --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 9.5 |
+| Boundary DNL of the drawn string alone | `signoff sim signoff/string_dac.toml string --corner typical,slow_cold,fast_hot,slow_hot --samples 4` | 16 | 0.2 |
+| Model against transistors, INL | `signoff sim signoff/regtap.toml model --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 11.3 |
+| Midscale error after and before calibration, highest VOUT from PWREN to ready | `signoff sim signoff/regtap.toml calibration --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 6.4 |
+| Enable to calibrated, tracking error, full-scale error, highest VOUT from EN | `signoff sim signoff/regtap.toml channel --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 8.4 |
+| Step 480 to 544 and back | `signoff sim signoff/regtap.toml settle --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.1 |
+| Phase margin, 10 to 200 pF and at three VOUT levels | `signoff sim signoff/regtap.toml loop --corner typical,slow_cold,fast_hot,slow_hot` | 36 | 0.05 |
+| Output noise | `signoff sim signoff/regtap.toml noise --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.3 |
+| Supply plus reference current | `signoff sim signoff/regtap.toml supply --corner typical` | 1 | 0.8 |
+| Bias start-up | `signoff sim signoff/regtap.toml startup --corner typical,slow_cold,fast_hot,slow_hot` | 8 | 0.3 |
+| Bias start-up at VDD 3.6 V, VDDL 1.32 V | `signoff sim signoff/regtap.toml startup --corner slow_cold` | 2 | 0.3 |
+| Operating point against a power-up transient | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.4 |
+| Trim range, search step, smallest half step | `signoff sim signoff/regtap.toml trim --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.7 |
+| Comparator offset | `signoff sim signoff/regtap.toml offset --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 0.2 |
+| Comparator decision time and input noise | `signoff sim signoff/regtap.toml comparator --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.4 |
+| VDD-good and VDDL thresholds | `signoff sim signoff/regtap.toml monitor --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.7 |
+| Level shifter at mos_sf | `signoff sim signoff/regtap.toml shifter_corner --corner slow_cold --samples 4` | 4 | 0.1 |
+| Failed checks of the logic testbench, unknown output bits | `signoff sim signoff/regtap.toml logic` | 1 | 0.1 |
+| Setup and hold slack, violations after routing | `signoff sim signoff/regtap.toml flow` | 1 | 4.7 |
+
+The drawn string's DRC, LVS and extraction come from
+`signoff run signoff/string_dac.toml`, which takes about 4 CPU minutes.
+
 ## Results
 
 The figures below come from the release run of 2026-12-21, that is
@@ -117,32 +191,102 @@ calibration bench through 1 kohm.
 | ready | out | calibrated output in use |
 | cal_sat | out | a search ended at 0 or 63 |
 
-## Using the project
+## Integrating
 
-You need the machine's tools on the PATH: ngspice 45 with d_cosim, Icarus
-Verilog, OpenROAD and Yosys with the OpenROAD-flow-scripts in `$FLOW_HOME`
-(default `/opt/orfs/flow`), KLayout with its Python module in `$PYTHON_EXE`,
-the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with pytest, and `signoff`, the
-sign-off command that this project needs. `signoff` judges the project and builds nothing. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
-is on the pending list in `signoff/pending`.
+You place two parts: the analog channel, subcircuit `regtap` in
+`spice/regtap.spice`, and its calibration logic, `regtap_ctrl` in
+`rtl/regtap_ctrl.sv`, synthesised on sg13g2_stdcell and supplied from VDDL
+(`make flow` places and routes it with the stock OpenROAD flow). The logic
+outputs sel, fine, trim, swap, cmp_clk, cmp_en and pwr_en drive SEL, FINE,
+TRIM, SWAP, CMPCLK, CMPEN and PWREN, and CMPOUT and SUPOK return to cmp_out
+and supply_ok. In the channel bench each logic output passes through an
+sg13g2_buf_1 on VDDL. You drive clk, en and code[9:0], and you read ready
+and cal_sat. In the netlist the buses are single pins, sel0 to sel31, fine0
+to fine4 and trim0 to trim6.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply and the high side of every level shifter |
+| VDDL | supply | 1.08 to 1.32 V | logic supply, the low side of every level shifter, the comparator's output and SUPOK |
+| VSS | supply | 0 V | ground |
+| VREF | in | 1.2 V | top of the coarse string, the comparator's reference during calibration and the monitor's reference for VDD good |
+| VOUT | out | 0 to 2.4 V | code x 2.344 mV, into 10 to 200 pF |
+| SEL[31:0] | in | VDDL | one-hot coarse segment select |
+| FINE[4:0] | in | VDDL | fine tap code |
+| TRIM[6:0] | in | VDDL | offset-trim code in half steps |
+| SWAP | in | VDDL | swaps the comparator inputs |
+| CMPCLK | in | VDDL | comparator strobe |
+| CMPEN | in | VDDL | comparator enable |
+| PWREN | in | VDDL | powers the bias, buffer and trim DAC; low holds VOUT at VSS |
+| CMPOUT | out | VDDL | comparator decision |
+| SUPOK | out | VDDL | VDD, VDDL and VREF good; low holds the logic in reset |
+
+The results hold for VDD from 3.0 to 3.6 V and VDDL from 1.08 to 1.32 V, the
+supplies of the four corners in `doc/datasheet.rst`. The calibration, channel,
+dnl, noise, op, settle, supply and trim benches drive VREF from a 1.2 V source
+through 10 ohm with 10 pF at the pin, and their results hold for that source.
+The coarse string draws its current from VREF whether or not the channel is
+enabled (37.5 uA at typical and 40.9 uA at fast_hot in the vddl_absent runs).
+The channel benches feed VDD and VDDL from ideal sources, and the
+power-sequencing runs feed them through 10 ohm with 10 pF.
+
+### Power sequencing
+
+SUPOK stays low until VDD is above its rising threshold (2.843 to 2.856 V),
+VDDL is above its threshold (0.753 to 0.862 V) and VREF is present, and
+CLAMP holds every level shifter output low while VDDL is below that
+threshold (monitor bench, release run). The channel and calibration benches
+start from the operating point with VDD, VDDL and VREF up and raise EN at
+1 us, and their results come from that sequence.
+
+The power-sequencing runs of `make sequence` simulate other orders, with the
+channel from its schematics, the extracted string and regtap_ctrl in
+d_cosim, and `doc/sequencing.rst` gives every figure. With the present
+buffer, which holds its output off until its bias has settled, the runs below
+passed. The whole-channel runs at typical still had the comparator's earlier
+NOR output latch.
+
+| Run | Sequence | Corner and load | Highest VOUT |
+|---|---|---|---|
+| vdd_after_en | EN and VDDL up, VDD rising from 2 us | typical and slow_cold, 50 pF | 1.218 V |
+| vddl_after_vdd | VDD rising from 1 us, VDDL from 8 us | typical, 50 pF | 1.218 V, at most one select high |
+| en_pulse_cal | EN low for 1 us during search A | typical, 50 pF | 1.218 V |
+| en_pulse_ready | EN low for 0.5 us at 8 us, preset calibrated at code 1023 | slow_cold, 200 pF | 1.221 V, but VOUT had not left VSS before the pulse |
+| buffer_vdd_late, buffer_restart | buffer, bias and trim DAC alone, VDD late and a restart after EN low | every corner, 50 pF | 1.230 V |
+
+These runs passed before the output hold was added and have not been
+repeated since: vddl_absent at typical and fast_hot (no select high, VOUT
+under 2 mV), vref_after_vdd at typical, low_vdd_cal at slow_cold and
+op_vddl_absent at fast_hot.
+
+Still open, and listed in `signoff/pending` under sequence_target: the
+operating points of en_pulse_ready and op_vddl_absent at typical do not
+converge, vddl_dip stops on the monitor's vddokb, buffer_restart at
+slow_cold with 200 pF stops at the EN edge, en_pulse_ready must pulse after
+VOUT has reached full scale, and vdd_ramp_slow, low_vdd_cal and the 10 and
+200 pF start-up loads have not been repeated on the present buffer.
+
+## Using the project
 
 | Command | What it does |
 |---|---|
+| `make test` | installs `build/venv` if needed and runs the project's own tests |
+| `make channel` | builds the logic and the string, then runs the channel bench at one corner (`CORNER=typical`) into `build/channel/CORNER` |
 | `make rtl` | compiles the logic for d_cosim |
 | `make layout` | draws string_dac into `build/layout/string_dac.gds` |
-| `make channel` | runs the whole channel at one corner (`CORNER=typical`) and prints its figures |
-| `make test` | runs the project's own tests |
-| `make signoff` | runs every check of `signoff/regtap.toml` |
+| `make venv` | installs pytest and matplotlib into `build/venv` |
+| `make signoff` | runs every check of `signoff/regtap.toml` into `build/signoff/regtap` |
 | `make flow` | places and routes the calibration logic with the stock OpenROAD flow into `build/flow` |
-| `make plots RUN=build/signoff/regtap` | draws the datasheet curves into `doc/plots` from a sign-off run (needs matplotlib) |
+| `make plots RUN=build/signoff/regtap` | draws the datasheet curves into `doc/plots` from a sign-off run, with the venv's matplotlib |
 | `make table RUN=build/signoff/regtap TITLE="..."` | writes the datasheet's electrical table, `doc/electrical.rst`, from a sign-off run |
 | `make sequence` | runs the power-sequencing cases, outside CI |
 | `make crossed` | runs each block's bench at the crossed corners, outside CI |
 
-`.ci/run` does what continuous integration does: it builds, tests, runs
-`signoff run` on every configuration in `signoff/`, prints the CPU minutes of
-each run, and prints the pending list.
+`.ci/run` does what continuous integration does, with `build/home` as its
+HOME. It installs the Debian packages that it lacks, builds, runs `make test`
+with the same venv that you get, runs `signoff run` on every configuration in
+`signoff/`, prints the CPU minutes of each run and the time of each bench,
+and prints the pending list.
 
 ## Documents
 
