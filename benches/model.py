@@ -10,12 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import (GAIN, Buffer, NetlistError, ResistorString, SimulationError, TapSwitch,  # noqa: E402
-                   boundary_dnl, drawn_string, inl_draws, leakage_shift, nominal_dnl,
-                   output_noise, percentile, read_values, vout_codes, worst_boundary, worst_inl)
+                   boundary_dnl, dnl_agreement, drawn_string, endpoint_lsb, held_codes, inl_draws,
+                   leakage_shift, nominal_dnl, output_noise, percentile, read_values, vout_codes,
+                   worst_boundaries, worst_boundary, worst_inl)
 from model import decks  # noqa: E402
 from model.ngspice import run  # noqa: E402
 
-DNL_BENCH = ROOT / "benches" / "dnl.sp"
+CHANNEL = [ROOT / "spice" / "regtap.spice", ROOT / "benches" / "static.inc"]
+COMPARED = 6
+LEAKAGE_BOUNDARY = 1
 DRAWS = 1000
 DRAW_SEED = 1
 TREE_LEVELS = 5
@@ -83,12 +86,13 @@ def build_string(drawn, coarse, fine, on, off):
     return ResistorString(decks.VREF, coarse, fine, low, high, leakage)
 
 
-def transistor_dnl(header, netlist, run_dir):
-    cells = [line.split()[1] for line in Path(netlist).read_text().splitlines()
-             if line.lower().startswith(".subckt")]
-    text = decks.dnl_deck(DNL_BENCH, header, netlist, cells)
-    names = [f"dnl_b{boundary}" for boundary in range(1, 32)] + ["boundary_dnl_lsb"]
-    return simulate(run_dir, "dnl", text, names)
+def transistor_dnl(header, netlist, run_dir, boundaries):
+    """DNL at the given boundaries from the whole channel, with the largest settling drift in LSB"""
+    codes = held_codes(boundaries)
+    text, names = decks.held_deck(codes, header, netlist, CHANNEL)
+    volts, drift = decks.held_tables(simulate(run_dir, "held", text, names), codes)
+    settling = max(abs(value) for value in drift.values()) / endpoint_lsb(volts)
+    return boundary_dnl(volts, boundaries), settling
 
 
 def main():
@@ -146,16 +150,23 @@ def main():
         print("model: vout_noise_uv below is an estimate beside noise.vout_noise_uv from .noise", flush=True)
         print(f"vout_noise_uv = {1e6 * noise:.6g}", flush=True)
 
-        # run the transistors at the same corner
-        transistor = transistor_dnl(header, netlist, run_dir)
+        # choose the boundaries before the transistors run
+        compared = worst_boundaries(dnl, COMPARED, [LEAKAGE_BOUNDARY])
+        print(f"model: boundaries compared {', '.join(str(boundary) for boundary in compared)}", flush=True)
+
+        # hold their codes on the transistors at the same corner
+        transistor, settling = transistor_dnl(header, netlist, run_dir, compared)
     except (NetlistError, SimulationError, ValueError, ZeroDivisionError) as error:
         fail(str(error))
 
-    transistor_boundary, _ = worst_boundary(
-        {boundary: transistor[f"dnl_b{boundary}"] for boundary in range(1, 32)})
-    print(f"transistor_dnl_lsb = {transistor['boundary_dnl_lsb']:.6g}")
+    for boundary in compared:
+        print(f"model_dnl_b{boundary} = {dnl[boundary]:.6g}")
+        print(f"transistor_dnl_b{boundary} = {transistor[boundary]:.6g}")
+    transistor_boundary, transistor_worst = worst_boundary(transistor)
+    print(f"transistor_settling_lsb = {settling:.6g}")
+    print(f"transistor_dnl_lsb = {abs(transistor_worst):.6g}")
     print(f"transistor_worst_boundary = {transistor_boundary}")
-    print(f"dnl_agreement_lsb = {abs(abs(model_worst) - transistor['boundary_dnl_lsb']):.6g}")
+    print(f"dnl_agreement_lsb = {dnl_agreement(dnl, transistor):.6g}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
-# Block decks of the model bench
+# Decks of the model bench
 
 import re
-from pathlib import Path
 
+from .buffer import GAIN
 from .netlist import SEGMENTS, STEPS, most_common
 
 VREF = 1.2
@@ -12,6 +12,13 @@ TRIM_MIDDLE = 64
 SWITCH_VDS = 1e-4
 MISMATCH_UNITS = 500
 LINE_VECTORS = 8
+FINE_BITS = 5
+
+# held codes on the whole channel
+HOLD = 10e-6
+EDGE = 5e-9
+READ_BEFORE_END = 50e-9
+SETTLE_WINDOW = 1e-6
 
 
 def tap_volts(tap):
@@ -54,14 +61,6 @@ def shunt_ohm(text):
     # rshunt puts a resistor from every node to ground, also from nodes that a source holds
     values = re.findall(r"(?im)^\.options?\b.*?\brshunt\s*=\s*(\S+)", text)
     return spice_number(values[-1]) if values else None
-
-
-def header_params(text):
-    names = set()
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            names.update(name.lower() for name in re.findall(r"(\w+)\s*=", line))
-    return names
 
 
 def units_deck(drawn, header):
@@ -191,47 +190,63 @@ def buffer_tables(values):
     return transfer, values["inoise_total"], values["onoise_total"]
 
 
-def logical_lines(lines):
-    # Join continuation lines onto the line that they continue
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
+def hold_plan(codes):
+    # Hold every code for 10 us. At 5 us, the dnl bench's hold, VOUT still creeps by a few
+    # thousandths of an LSB after a 31-code step.
+    return [(index * HOLD, (index + 1) * HOLD) for index in range(len(codes))]
 
 
-def dnl_deck(bench, header, netlist, cells):
-    """The transistor dnl bench at this corner, with the header and netlist for its cells
+def input_source(name, levels, plan):
+    # Drive one logic input at VDDL through 1 kohm, with a 5 ns edge wherever its level changes
+    def level(bit):
+        return "{vddl}" if bit else "0"
 
-    Includes of listed cells are dropped, others are kept with absolute paths, and any
-    parameter that the header sets is taken out of the bench's own .param lines.
+    points = [f"0 {level(levels[0])}"]
+    for (start, _), before, after in zip(plan[1:], levels, levels[1:]):
+        if before != after:
+            points.append(f"{start:.9g} {level(before)} {start + EDGE:.9g} {level(after)}")
+    wave = f"pwl({' '.join(points)})" if len(points) > 1 else level(levels[0])
+    return [f"v{name} {name}_s 0 {wave}", f"r{name} {name}_s {name} 1k"]
+
+
+def held_deck(codes, header, netlist, channel):
+    """The whole channel holding each code in turn, VOUT read at the end of each hold
+
+    channel lists the channel's own files (regtap.spice and the bench's static controls),
+    which go after the parameters that they use. VOUT is also read 1 us earlier, so that
+    the bench can show that each code has settled.
     """
-    bench = Path(bench).resolve()
-    given = header_params(Path(header).read_text())
-    cell_files = {f"{cell}.spice" for cell in cells}
-    body = []
-    for line in logical_lines(bench.read_text().splitlines()[1:]):
-        lowered = line.strip().lower()
-        if lowered.startswith(".inc"):
-            target = (bench.parent / line.split(None, 1)[1].strip().strip("'\"")).resolve()
-            if target.name in cell_files and target.parent.name == "spice":
-                continue
-            if not target.is_file():
-                raise ValueError(f"the bench includes {target}, which is missing")
-            body.append(f".include {target}")
-        elif lowered.startswith(".lib"):
-            continue
-        elif lowered.startswith(".param"):
-            items = re.findall(r"\w+\s*=\s*(?:\{[^}]*\}|[^\s{}]+)", line.strip()[6:])
-            if "".join(items).replace(" ", "") != line.strip()[6:].replace(" ", ""):
-                raise ValueError(f"cannot read the bench's parameters: {line.strip()}")
-            kept = [item for item in items if item.split("=")[0].strip().lower() not in given]
-            if kept:
-                body.append(".param " + " ".join(kept))
-        else:
-            body.append(line)
-    head = [f"* {bench.stem} bench for the model",
-            f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    return "\n".join(head + body) + "\n"
+    plan = hold_plan(codes)
+    body = [f".param trim={TRIM_MIDDLE} cmpen=0",
+            "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}",
+            f"vref vref 0 {VREF:.9g}", "rref vref vref_in 10", "cref vref_in 0 10p"]
+
+    # step the selects and the fine code
+    for segment in range(SEGMENTS):
+        body += input_source(f"sel{segment}", [code // STEPS == segment for code in codes], plan)
+    for bit in range(FINE_BITS):
+        body += input_source(f"fine{bit}", [(code % STEPS) >> bit & 1 for code in codes], plan)
+    body += [f".include {path}" for path in channel] + [".options klu"]
+
+    # read each code at the end of its hold
+    control = ["set numdgt=10", "save v(vout)", f"tran 0.5u {plan[-1][1]:.9g} 0 2u"]
+    names = []
+    for code, (_, end) in zip(codes, plan):
+        # Measure VOUT less its nominal value and add that back, because meas keeps only 7 digits
+        read = end - READ_BEFORE_END
+        nominal = f"{GAIN * code_volts(code):.10g}"
+        control += [f"let deviation_{code} = v(vout) - {nominal}",
+                    f"meas tran held_{code} find deviation_{code} at={read:.9g}",
+                    f"meas tran before_{code} find deviation_{code} at={read - SETTLE_WINDOW:.9g}",
+                    f"let vout_{code} = held_{code} + {nominal}",
+                    f"let early_{code} = before_{code} + {nominal}"]
+        names += [f"vout_{code}", f"early_{code}"]
+    control += print_lines(names) + ["rusage all"]
+    return deck("regtap held codes for the model", [header, netlist], body, control), names
+
+
+def held_tables(values, codes):
+    """VOUT of each held code, and its change over the last microsecond of the hold"""
+    volts = {code: values[f"vout_{code}"] for code in codes}
+    drift = {code: values[f"vout_{code}"] - values[f"early_{code}"] for code in codes}
+    return volts, drift

@@ -9,12 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from model import (Buffer, ResistorString, SimulationError, boundary_dnl, dac_volts, drawn_string,
-                   inl_draws, leakage_shift, loading_dnl_lsb, loading_dnl_steps, nominal_dnl,
-                   output_noise, percentile, read_values, thermal_volts, thevenin_ohm, vout_codes,
-                   worst_boundary, worst_inl)
-from model.decks import (SWITCH_VDS, dnl_deck, header_params, mismatch_header, shunt_ohm, switch_tables,
-                         tap_volts)
+from model import (Buffer, ResistorString, SimulationError, boundary_dnl, dac_volts, dnl_agreement,
+                   drawn_string, held_codes, inl_draws, leakage_shift, loading_dnl_lsb, loading_dnl_steps,
+                   nominal_dnl, output_noise, percentile, read_values, thermal_volts, thevenin_ohm,
+                   vout_codes, worst_boundaries, worst_boundary, worst_inl)
+from model.decks import (SWITCH_VDS, held_deck, held_tables, hold_plan, mismatch_header, shunt_ohm,
+                         switch_tables, tap_volts)
 from model.netlist import NetlistError
 from model.ngspice import check_log, write_kit_init
 
@@ -123,6 +123,194 @@ def test_worst_boundary_of_two_units_either_order(long_unit, short_unit, boundar
     coarse[short_unit] = 970.0
     found, value = worst_boundary(boundary_dnl(vout_codes(string(coarse), IDEAL_BUFFER)))
     assert found == boundary and value < -0.029
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({1: 0.01, 2: -0.05, 3: 0.04, 4: 0.03, 5: -0.02}, [1, 2, 3]),
+    ({1: 0.01, 2: -0.02, 3: 0.03, 4: 0.04, 5: -0.05}, [1, 4, 5]),
+    ({1: -0.06, 2: 0.02, 3: 0.03, 4: 0.05, 5: -0.04}, [1, 4]),
+    ({1: 0.02, 2: 0.06, 3: 0.03, 4: 0.05, 5: -0.04}, [1, 2, 4]),
+])
+def test_compared_boundaries_either_order(values, expected):
+    # Two worst by |DNL|, sign ignored, and boundary 1 whether or not it is among them
+    assert worst_boundaries(values, 2, [1]) == expected
+
+
+def test_compared_boundaries_of_the_model_string():
+    # Units 20 and 5 long by 3 % and 2 %, unit 12 short by 1 %: boundaries 21, 6 and 13 lead
+    coarse = [1000.0] * 32
+    coarse[20], coarse[5], coarse[12] = 1030.0, 1020.0, 990.0
+    dnl = boundary_dnl(vout_codes(string(coarse), IDEAL_BUFFER))
+    assert worst_boundaries(dnl, 3, [1]) == [1, 6, 13, 21]
+    assert worst_boundaries(dnl, 1) == [21]
+
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    ({29: 0.0402, 31: -0.03}, {1: 0.01, 29: -0.0444, 31: 0.0300}, 0.0042),
+    ({29: -0.0402, 31: 0.03}, {1: -0.01, 29: 0.0444, 31: -0.0300}, 0.0042),
+    ({29: 0.0500, 31: 0.03}, {1: 0.01, 29: 0.0200, 31: -0.0400}, 0.0100),
+    ({29: 0.0300, 31: 0.05}, {1: -0.01, 29: -0.0400, 31: 0.0200}, 0.0100),
+])
+def test_agreement_of_the_worst_magnitudes(model, transistor, expected):
+    assert dnl_agreement(model, transistor) == pytest.approx(expected, abs=1e-12)
+
+
+# held codes on the transistors
+
+def test_held_codes_of_a_boundary_set():
+    assert held_codes([29, 1]) == [31, 32, 927, 928, 1023]
+    assert held_codes([31, 30]) == [31, 959, 960, 991, 992, 1023]
+    assert held_codes([]) == [31, 1023]
+    for boundary in (0, 32):
+        with pytest.raises(ValueError):
+            held_codes([boundary])
+
+
+def test_boundary_dnl_of_held_codes():
+    # VOUT 1 mV a code with 0.5 mV more from code 928 on: the endpoint LSB is 992.5 / 992 mV
+    volts = {code: 1e-3 * code + (0.5e-3 if code >= 928 else 0.0) for code in held_codes([1, 29])}
+    dnl = boundary_dnl(volts, [1, 29])
+    assert dnl[29] == pytest.approx(1.5 * 992 / 992.5 - 1, abs=1e-12)
+    assert dnl[1] == pytest.approx(992 / 992.5 - 1, abs=1e-12)
+    assert dnl[29] == pytest.approx(0.49924, abs=1e-5)
+
+    # the same as from every code
+    every = [1e-3 * code + (0.5e-3 if code >= 928 else 0.0) for code in range(1024)]
+    assert dnl == pytest.approx({boundary: boundary_dnl(every)[boundary] for boundary in (1, 29)}, abs=1e-12)
+    with pytest.raises(KeyError):
+        boundary_dnl(volts, [30])
+
+
+def test_hold_plan_holds_each_code_10_us():
+    plan = hold_plan([31, 32, 927, 928, 1023])
+    assert [start for start, _ in plan] == pytest.approx([0.0, 10e-6, 20e-6, 30e-6, 40e-6])
+    assert [end for _, end in plan] == pytest.approx([10e-6, 20e-6, 30e-6, 40e-6, 50e-6])
+
+
+def sources(text):
+    # Name and PWL points of every input source, with VDDL at 1.2 V
+    found = {}
+    for line in text.splitlines():
+        parts = line.split(None, 3)
+        if len(parts) == 4 and parts[0].startswith(("vsel", "vfine")):
+            wave = parts[3].replace("{vddl}", "1.2")
+            numbers = [float(value) for value in wave.removeprefix("pwl(").rstrip(")").split()]
+            found[parts[0][1:]] = list(zip(numbers[0::2], numbers[1::2])) or [(0.0, numbers[0])]
+    return found
+
+
+def level(points, time):
+    # Linear between the points, held after the last
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
+
+
+def decoded_codes(text):
+    # Decode the select and fine inputs at every read time of the deck
+    found = sources(text)
+    reads = [float(line.split("at=")[1]) for line in text.splitlines() if line.startswith("meas tran held_")]
+    codes = []
+    for time in reads:
+        high = [segment for segment in range(32) if level(found[f"sel{segment}"], time) > 0.6]
+        fine = sum(1 << bit for bit in range(5) if level(found[f"fine{bit}"], time) > 0.6)
+        assert len(high) == 1, f"selects {high} high at {time}"
+        codes.append(32 * high[0] + fine)
+    return codes
+
+
+@pytest.mark.parametrize("codes", [[31, 37, 300, 701, 1023], [1023, 18, 19, 31]])
+def test_held_deck_drives_any_code(codes):
+    text, _ = held_deck(codes, "h", "n", [])
+    assert decoded_codes(text) == codes
+
+
+def test_held_deck_steps_the_codes():
+    codes = [31, 32, 927, 928, 1023]
+    text, names = held_deck(codes, "/run/header.spice", "/run/cells.spice",
+                            ["/project/spice/regtap.spice", "/project/benches/static.inc"])
+    lines = text.splitlines()
+    assert lines[:3] == ["* regtap held codes for the model", ".include /run/header.spice",
+                         ".include /run/cells.spice"]
+    assert lines.index(".param trim=64 cmpen=0") < lines.index(".include /project/benches/static.inc")
+    assert ".options klu" in lines and "vref vref 0 1.2" in lines and "cref vref_in 0 10p" in lines
+    assert "rref vref vref_in 10" in lines and not any(line.startswith(".param vdd") for line in lines)
+
+    # each input through 1 kohm, with 5 ns edges
+    found = sources(text)
+    inputs = [f"sel{segment}" for segment in range(32)] + [f"fine{bit}" for bit in range(5)]
+    assert sorted(found) == sorted(inputs)
+    assert all(f"r{name} {name}_s {name} 1k" in lines for name in found)
+    assert found["sel0"] == [(0, 1.2), (10e-6, 1.2), (pytest.approx(10.005e-6), 0)]
+    assert found["sel28"] == [(0, 0), (20e-6, 0), (pytest.approx(20.005e-6), 1.2),
+                              (30e-6, 1.2), (pytest.approx(30.005e-6), 0)]
+    assert found["sel5"] == [(0.0, 0.0)]
+
+    # decode the inputs at every read time
+    reads = [float(line.split("at=")[1]) for line in lines if line.startswith("meas tran held_")]
+    assert reads == pytest.approx([9.95e-6, 19.95e-6, 29.95e-6, 39.95e-6, 49.95e-6])
+    assert decoded_codes(text) == codes
+
+    # read VOUT less its nominal value at the end and 1 us before
+    early = [float(line.split("at=")[1]) for line in lines if line.startswith("meas tran before_")]
+    assert early == pytest.approx([time - 1e-6 for time in reads])
+    assert "tran 0.5u 5e-05 0 2u" in lines
+    assert "let deviation_927 = v(vout) - 2.17265625" in lines
+    assert "meas tran held_927 find deviation_927 at=2.995e-05" in lines
+    assert "let vout_927 = held_927 + 2.17265625" in lines
+    assert "let early_927 = before_927 + 2.17265625" in lines
+    assert names == [f"{kind}_{code}" for code in codes for kind in ("vout", "early")]
+    assert all(any(name in line.split() for line in lines if line.startswith("print ")) for name in names)
+
+
+def held_output(volts, drift):
+    # ngspice output of the held deck, as printed with numdgt 10
+    lines = ["Note: Starting dynamic gmin stepping", "No. of Data Rows : 1234"]
+    for code, value in volts.items():
+        lines += [f"vout_{code} = {value:.10e}", f"early_{code} = {value - drift.get(code, 0.0):.10e}"]
+    return "\n".join(lines + ["Total analysis time (seconds) = 98.1"]) + "\n"
+
+
+HELD = {31: 0.0726, 32: 0.075, 927: 2.1726, 928: 2.1762, 1023: 2.3976}
+
+
+def test_held_values_known_answer():
+    codes = sorted(HELD)
+    _, names = held_deck(codes, "h", "n", [])
+    volts, drift = held_tables(read_values(held_output(HELD, {928: -2e-6}), names), codes)
+    assert volts == pytest.approx(HELD, abs=1e-12)
+    assert drift[928] == pytest.approx(-2e-6, abs=1e-12) and drift[31] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("vout_928 = ", "vout_9280 = "),
+    lambda text: text.replace("early_31 = ", "early_31 = x"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("early_1023")),
+    lambda text: text.replace("vout_32 = 7.5", "vout_32 = 7..5"),
+])
+def test_held_values_missing_or_garbled_fail(edit):
+    codes = sorted(HELD)
+    _, names = held_deck(codes, "h", "n", [])
+    with pytest.raises(SimulationError):
+        read_values(edit(held_output(HELD, {})), names)
+
+
+def test_bench_reads_the_held_codes(tmp_path, monkeypatch):
+    # Boundary 29 a step of 1.5 codes, code 928 drifting -0.3 LSB in its last microsecond
+    def simulate(run_dir, name, text, names):
+        assert name == "held" and ".options klu" in text
+        codes = sorted(int(vector.split("_")[1]) for vector in names if vector.startswith("vout_"))
+        assert codes == [31, 32, 927, 928, 1023]
+        volts = {code: 1e-3 * code + (0.5e-3 if code >= 928 else 0.0) for code in codes}
+        lsb = 992.5e-3 / 992
+        output = held_output(volts, {928: -0.3 * lsb, 31: 0.1 * lsb})
+        return read_values(output, names)
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    dnl, settling = model_bench.transistor_dnl("h", "n", tmp_path, [1, 29])
+    assert dnl == pytest.approx({1: 992 / 992.5 - 1, 29: 1.5 * 992 / 992.5 - 1}, abs=1e-9)
+    assert settling == pytest.approx(0.3, abs=1e-6)
 
 
 # leakage
@@ -282,26 +470,6 @@ def test_switch_tables_with_a_value_missing_fail():
     del values["i(vlo3_17)"]
     with pytest.raises(KeyError):
         switch_tables(values, ["w=8u"], True, 1e12)
-
-
-def test_dnl_deck_keeps_the_bench_and_drops_cells_and_supplies():
-    header = CASES / "model_header.spice"
-    assert header_params(header.read_text()) == {"vdd", "vddl"}
-    text = dnl_deck(CASES / "model_bench.sp", header, "/run/cells.spice", ["string_dac", "buffer"])
-    lines = text.splitlines()
-    assert lines[1] == f".include {header.resolve()}" and lines[2] == ".include /run/cells.spice"
-    assert ".param trim=64 hold=5u" in lines
-    assert not any("vdd=" in line or "string_dac.spice" in line or line.startswith(".lib") for line in lines)
-    assert f".include {ROOT / 'spice' / 'regtap.spice'}" in lines
-    assert f".include {ROOT / 'benches' / 'static.inc'}" in lines
-    assert "print v(vout)" in lines and "model test bench" not in text
-
-
-def test_dnl_deck_with_a_missing_include_fails(tmp_path):
-    bench = tmp_path / "bench.sp"
-    bench.write_text("title\n.include nothing.inc\n.end\n")
-    with pytest.raises(ValueError):
-        dnl_deck(bench, CASES / "model_header.spice", "/run/cells.spice", [])
 
 
 # planted fault, simulated
