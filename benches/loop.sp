@@ -10,8 +10,6 @@
 vdd vdd 0 {vdd}
 ven enhsrc 0 {vdd}
 ren enhsrc enh 1k
-venb enhbsrc 0 0
-renb enhbsrc enhb 1k
 
 * DAC node through the string resistance
 vin insrc 0 {vdac}
@@ -36,7 +34,7 @@ vhi hisrc 0 {vdd}
 vlo losrc 0 0
 
 * channel
-xbias vdd 0 enh enhb ibuf itrim icmp bias
+xbias vdd 0 enh ibuf itrim icmp bias
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibuf trimp trimn buffer
 xfb fbin fb 0 feedback

@@ -8,14 +8,11 @@
 .include ../spice/comparator.spice
 
 * VDD comes up with EN low and EN rises at 5 us; then VDD drops and ramps
-* again from 25 to 27 us with EN high. The run starts from VDD at zero, because
-* the operating point with every block disabled does not converge.
+* again from 25 to 27 us with EN high. The run starts from VDD at zero.
 vdd vdd 0 pwl(0 0 1u {vdd} 20u {vdd} 21u 0 25u 0 27u {vdd})
 vddl vddl 0 {vddl}
 ven ensrc 0 pwl(0 0 5u 0 5.005u {vdd} 20u {vdd} 21u 0 25u 0 27u {vdd})
 ren ensrc enh 1k
-venb enbsrc 0 pwl(0 0 1u {vdd} 5u {vdd} 5.005u 0)
-renb enbsrc enhb 1k
 
 * buffer around the DAC node
 vin insrc 0 0.6
@@ -49,7 +46,7 @@ rclk 0 clkh 1k
 * current probe on the buffer bias line
 vprobe ibuf ibufb 0
 
-xbias vdd 0 enh enhb ibuf itrim icmp bias
+xbias vdd 0 enh ibuf itrim icmp bias
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibufb trimp trimn buffer
 xfb out fb 0 feedback

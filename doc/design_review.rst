@@ -172,10 +172,11 @@ blocks and the extracted string, unless another run is named.
        channel bench ramped VDD from zero under uic.
      - medium
      - KLU gave up on a singular matrix, and the powered-down channel had
-       floating nodes. The benches use Sparse with 1 Tohm from every node to
-       ground, and the comparator's output latch is cleared while it is
-       disabled. Every whole-channel bench starts from its operating point.
-     - own row ``op_agreement`` (``benches/op.sp``)
+       floating nodes. Every node now has a DC path with PWREN low (B2), and
+       the comparator's output latch is cleared while it is disabled. Every
+       whole-channel bench starts from its operating point.
+     - own rows ``op_agreement`` and ``op_powered_down``
+       (``benches/op.sp``)
    * - C4
      - The dnl and noise benches drove the tap, tree and trim gates from
        behavioural sources, which stood in for the level shifters.

@@ -25,18 +25,42 @@ Whole-chip operating point fails
    The operating point of the whole channel did not converge, and its
    transient fallback ran for over five minutes, so the first cut started
    every whole-channel transient from zero (``uic``) with VDD ramped in 2 us.
-   Two causes were found. KLU reported a singular matrix at its first
-   iteration, on the node between two series NMOS that are both off in the
-   supply monitor's NAND, and gave up. With PWREN low, every gmin and source
-   stepping also failed on the floating nodes of the powered-down bias, buffer
-   and comparator. The decks now use Sparse 1.3, and ``rshunt=1e12`` in the
-   sign-off options puts 1 Tohm from every node to ground, far below the
-   currents that set a figure (1.2 pA against a 31 nA fine string). The
-   operating point converges powered up and powered down, and it agrees with a
-   power-up transient within 0.0021 LSB at every corner (``op`` bench in the
-   sign-off run, schematic with the extracted string). The comparator's output latch had no
-   defined state at power-up, so it is now cleared while the comparator is
-   disabled.
+   KLU reported a singular matrix at its first iteration, on the node between
+   two series NMOS that are both off in the supply monitor's NAND, and with
+   PWREN low every gmin and source stepping failed on the floating nodes of
+   the powered-down bias, buffer and comparator. For a while ``rshunt=1e12``
+   in the sign-off options put 1 Tohm from every node to ground, which an
+   integrator's operating point of a regulator does not have. It is gone.
+   Every node now has a DC path with PWREN low: small power-down switches
+   park the buffer's folded nodes, mirror, cascode and class-AB bias stacks,
+   the comparator's bias, preamp and latch tail, and the bias's start-up
+   stack, and a PMOS pulls each inner node of the monitor's NAND stack up
+   while the NMOS below it is off. The comparator's output latch is cleared
+   while the comparator is disabled. The ``op`` bench finds both operating
+   points by ``op`` with the transient fallback switched off
+   (``optran 1 1 1 0 10u 0``), and both converge by dynamic gmin stepping
+   at every corner.
+
+Powered-down operating point left an island at 2.19 V
+   Without rshunt the buffer's folded nodes, tail, source nodes and the trim
+   bits formed one island with no DC path, which leakage left at 2.19 V. The
+   transient fallback then ended in a state that drew 9.9 uA from VDD against
+   2.7 uA at the true operating point. The power-down switches above fix it.
+
+Powered-up operating point failed at slow_cold and slow_hot
+   With the power-down switches in, gmin and source stepping failed for the
+   powered-up operating point at slow_cold and slow_hot (Sparse got through
+   at slow_cold in 650 s). The bias took its inverted enable from the PWREN
+   shifter, whose high side is held only by the 0.3/4 latch PMOS. gmin
+   stepping overpowered it near 1.3 uS, so the bias stayed off and then
+   started abruptly. The bias now inverts ENH itself, as the buffer and the
+   comparator do, and PWREN has a shifter with the true output only.
+
+Comparator drew 24 uA while disabled
+   The first power-down switch on the strobe stack pulled nck to VSS, and a
+   high strobe then joined it to clkn, which the gate's PMOS holds high while
+   the comparator is disabled. nck is pulled to VDD instead, and the off
+   current is back under 1 nA.
 
 Supply ramp stalls on the reference node
    With VREF or VDDL ramped together with VDD, the first cut's transient
@@ -69,15 +93,61 @@ Slow code sweep for DNL
    at boundary 1 (scratch runs at typical). It costs about 150 timepoints a
    code, so a run of it takes longer than a run of the channel bench.
 
-Code changes with slower edges stopped the DNL transient
-   With ``rusage all`` and the time vector written out, the dnl deck at
-   typical took 7,841 accepted and 2,604 rejected timepoints, and 6,221 of the
-   accepted ones lie in the first 15 ns after one of the 63 code changes, so
-   the 5 us hold costs almost nothing. Driving the select and fine inputs
-   with 50 ns edges instead of 5 ns stopped the run with a time step too
-   small on vref_in at 5.015 us, during the first code change. The cause is
-   not found. It is the node and the moment where the crossed ff/wcs run
-   stops, so the deck keeps its 5 ns edges and the item stays listed
+Time-step stops named vref_in
+   With ``.options klu reltol=1e-3`` the dnl deck at typical stopped with a
+   time step too small, trouble with node vref_in, 3 ns after an edge where
+   all five fine inputs rise together (80 us with the extracted string,
+   20 us with the schematic one). The same message stopped the deck with
+   50 ns input edges at the sign-off tolerances (5.015 us), the crossed
+   ff/wcs run and calibration sample 2 before xtrtol 5. These runs were
+   made on scratch copies of the deck at typical, and three attempts at the
+   cause were recorded.
+
+   The first attempt cut the circuit down. The stop stays with the
+   comparator removed, with the supply monitor removed, with every kit
+   resistor replaced by an ideal one and with the MIM capacitors replaced by
+   plain ones. The string with its tree, the five fine shifters and the two
+   selected tap switches, with no buffer, stop at the first rising edge
+   (10.0031 us, 4 s). With the fine shifters replaced by ideal sources, with
+   only one of them real, or with their outputs buffered ideally into the
+   tree, the run ends normally. vref_in is not involved: ngspice names the
+   first node in its list that misses the convergence test, and vref_in is
+   the first node that no source holds.
+
+   The second attempt looked at the numerics. The last time point took
+   1,010 Newton iterations while the step fell from about 1 ns to
+   2.5e-18 s, so Newton fails at every step size, not the truncation-error
+   control. At the stop the shifters have only begun to flip (nodea 3.3 to
+   3.0 V in the last step) and the tree is still at rest. Sparse or KLU,
+   Gear or trapezoidal, 100 iterations a point, gmin 1e-10, abstol and
+   vntol all stop at the same edge. Switching off the MOS model's gate
+   current, impact ionisation, junctions or gate resistance also stops there,
+   so no one model term carries it. Backward Euler (maxord 1) never stopped:
+   the cut-down deck, the whole deck with the schematic and the extracted
+   string at KLU and reltol 1e-3, and the 50 ns edges at the sign-off
+   tolerances all ran to the end, so the stop belongs to the second-order
+   formulas at a regenerative flip. Backward Euler is no saving, because the
+   whole deck took 470 to 610 s with it at reltol 1e-3, and 2,520 s with the
+   50 ns edges, against 455 s with Gear and reltol 1e-4.
+
+   The third attempt changed the circuit. The fine shifters' outputs are
+   skewed by about 6 ns, because the weak latch PMOS sets the slow edge, and
+   the gate charge of the whole tree kicks the fine taps and the DAC node by
+   +0.62 and -0.64 V (cut-down deck, edge at 5 us), below VSS. 30 fF of
+   estimated wiring on each FINEH and FINEHB line, both outputs taken from
+   one latch node, and output devices of 2 um length each moved the stop
+   later (to 130 to 190 us) but none removed it, and cshunt 1e-15 stopped
+   the schematic deck at 50 us. Small capacitors on the shifters' inner
+   nodes, the tree or the fine inputs each let the cut-down deck finish, so
+   any change to the trajectory can move the stop, and none of them is a
+   cure.
+
+   No device term or node was found to carry the stop, so the decks keep
+   the tolerances at which they have never stopped: reltol 1e-4, 5 ns code
+   edges and xtrtol 5 in the calibration deck. KLU alone gave the same
+   figures and is used. The kick on the fine taps is a glitch of the design
+   and not a numerical effect. VOUT moves by about 1 LSB for 0.5 us after a
+   fine code change (extracted string, typical), and the item stays listed
    (``crossed_dnl_stop``).
 
 Measures that read zero

@@ -9,8 +9,6 @@ regtap buffer restart after a short power-down
 vdd vdd 0 {vdd}
 ven ensrc 0 pwl(0 0 1u 0 1.005u {vdd} 20u {vdd} 20.005u 0 23.5u 0 23.505u {vdd})
 ren ensrc enh 1k
-venb enbsrc 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 20u 0 20.005u {vdd} 23.5u {vdd} 23.505u 0)
-renb enbsrc enhb 1k
 
 * midscale DAC node through about the string's source resistance
 vin insrc 0 0.6
@@ -34,7 +32,7 @@ rtb5 vdd tb5 1k
 rtb6 0 tb6 1k
 rcmp vdd icmp 100k
 
-xbias vdd 0 enh enhb ibuf itrim icmp bias
+xbias vdd 0 enh ibuf itrim icmp bias
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibuf trimp trimn buffer
 xfb out fb 0 feedback

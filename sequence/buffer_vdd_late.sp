@@ -10,8 +10,6 @@ vdd vdd_s 0 pwl(0 0 2u 0 4u {vdd})
 rvdd vdd_s vdd 10
 ven ensrc 0 pwl(0 0 12.5u 0 12.505u {vdd})
 ren ensrc enh 1k
-venb enbsrc vdd pwl(0 0 12.5u 0 12.505u {-vdd})
-renb enbsrc enhb 1k
 
 * midscale DAC node through about the string's source resistance
 vin insrc 0 0.6
@@ -35,7 +33,7 @@ rtb5 vdd tb5 1k
 rtb6 0 tb6 1k
 rcmp vdd icmp 100k
 
-xbias vdd 0 enh enhb ibuf itrim icmp bias
+xbias vdd 0 enh ibuf itrim icmp bias
 xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibuf trimp trimn buffer
 xfb out fb 0 feedback

@@ -1,6 +1,21 @@
 * regtap bias
 
-.subckt bias vdd vss enh enhb ibuf itrim icmp
+* pin    dir     function
+* vdd    supply  3.0 to 3.6 V
+* vss    supply  ground
+* enh    in      enable, VDD level, high runs the bias
+* ibuf   out     5 uA sink for the buffer
+* itrim  out     5 uA sink for the trim DAC, held at VDD while disabled
+* icmp   out     5 uA sink for the comparator
+
+.subckt bias vdd vss enh ibuf itrim icmp
+
+* invert the enable
+* Take the complement from enh here, as the buffer and comparator do. A complement from
+* the shifter is held high only by its weak latch PMOS, which gmin stepping overpowers
+* near 1 uS, and the bias then started abruptly and failed the operating point.
+xenp enb enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xenn enb enh vss vss sg13_hv_nmos w=1u l=0.5u
 
 * beta multiplier core
 * 50/2 diode against 400/2: near weak inversion at 2.5 uA, so the current is about nUt ln8 / R
@@ -23,18 +38,26 @@ xoutcmp icmp g1 vss vss sg13_hv_nmos w=100u l=2u ng=10
 * Switch the pull-up with a 0.5/4 PMOS and keep the long gates at VSS. With the long gates on ENHB,
 * their channel charge reached the kick node within the EN edge and stopped the transient at ss, -40 C above 3.0 V.
 * A 0.5/0.4 switch moved the stop to the op testbench at fast_hot.
-xsupsw suptop enhb vdd vdd sg13_hv_pmos w=0.5u l=4u
+xsupsw suptop enb vdd vdd sg13_hv_pmos w=0.5u l=4u
 xsup1 kicktop vss suptop vdd sg13_hv_pmos w=0.5u l=50u
 xsup2 kick vss kicktop vdd sg13_hv_pmos w=0.5u l=50u
 * 50/2 sense overpowers the pull-up once the core runs
 xsense kick g1 vss vss sg13_hv_nmos w=50u l=2u ng=5
 xkick pg kick vss vss sg13_hv_nmos w=0.5u l=4u
-xkickoff kick enhb vss vss sg13_hv_nmos w=1u l=0.5u
+xkickoff kick enb vss vss sg13_hv_nmos w=1u l=0.5u
 * 40 fF on the kick node: without it the transient stalls on this node at the EN edge
 xckick kick vss cap_cmim w=5u l=5u
 
 * power-down
 xpdp pg enh vdd vdd sg13_hv_pmos w=1u l=0.5u
-xpdn g1 enhb vss vss sg13_hv_nmos w=1u l=0.5u
+xpdn g1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* park the start-up stack at VSS and the trim DAC's bias line at VDD
+* The trim DAC has no enable of its own, so its input is held from here.
+* 0.3/2: about 4 pA off at fast_hot against the few hundred nA of the pull-up
+xoffsup suptop enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffkick kicktop enb vss vss sg13_hv_nmos w=0.3u l=2u
+* 0.3/2: under 10 pA off at fast_hot against the 5 uA of the trim reference
+xofftrim itrim enh vdd vdd sg13_hv_pmos w=0.3u l=2u
 
 .ends bias

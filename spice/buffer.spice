@@ -1,5 +1,16 @@
 * regtap output buffer
 
+* pin    dir     function
+* vdd    supply  3.0 to 3.6 V
+* vss    supply  ground
+* inp    in      DAC tap, 0 to 1.2 V
+* inn    in      feedback, half of out
+* out    out     buffered set point, 0 to 2.4 V, pulled to vss while disabled
+* enh    in      enable, VDD level, high runs the buffer
+* ibias  in      5 uA bias current, drawn by the bias block
+* trimp  inout   folded node, takes the trim DAC's current
+* trimn  inout   folded node, takes the trim DAC's current
+
 .subckt buffer vdd vss inp inn out enh ibias trimp trimn
 
 * enable inverter
@@ -91,6 +102,26 @@ xoffp gp enh vdd vdd sg13_hv_pmos w=1u l=0.5u
 xoffn nbias enb vss vss sg13_hv_nmos w=1u l=0.5u
 xoffg gn enb vss vss sg13_hv_nmos w=1u l=0.5u
 
+* park the folded nodes and the mirror at VDD
+* The trim bits then reach VDD through their on switches, and the input pair,
+* whose gates stay below 1.2 V, holds tail, sp and sn at VDD with no current.
+* 0.3/2: about 10 pA off at fast_hot, 0.2 % of a 5 nA trim unit, and 0.1 um2 of drain
+xofftrimp trimp enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xofftrimn trimn enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+* 0.3/2: the same small drain on the cascode sources and the floating-source node
+xoffpa pa enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffpb pb enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xofflo lo enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+
+* park the cascode and class-AB bias stacks at their own rails
+* 0.3/2: under 10 pA off at fast_hot against 2.5 uA in each stack
+xoffvpc vpc enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffvabp vabp enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffr1 r1 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffvnc vnc enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffvabn vabn enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffs1 s1 enb vss vss sg13_hv_nmos w=0.3u l=2u
+
 * hold the output stage off until the bias has settled
 * hold is pulled to VDD while disabled and discharged by a copy of the sink bias once enabled.
 * Released on nbias alone, the output PMOS turned fully on whenever the folded-cascode
@@ -105,7 +136,7 @@ xholdn holdb hold vss vss sg13_hv_nmos w=0.5u l=2u
 xgpup gp holdb vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * discharge the load while powered down or held
-* 6/0.45: about 1 kohm at VDD 3.0 V, so 200 pF empties within 1 us
+* 6/0.45: about 1 kohm at VDD 3.0 V, a time constant of 0.2 us with 200 pF
 xpull out hold vss vss sg13_hv_nmos w=6u l=0.45u
 
 .ends buffer

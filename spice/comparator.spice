@@ -1,5 +1,18 @@
 * calibration comparator
 
+* pin     dir     function
+* vdd     supply  3.0 to 3.6 V
+* vddl    supply  logic supply, 1.08 to 1.32 V
+* vss     supply  ground
+* ina     in      first input, VOUT in the channel
+* inb     in      second input, VREF in the channel
+* swaph   in      swap the inputs, VDD level
+* swaphb  in      complement of swaph
+* clkh    in      strobe, VDD level, decides on the rising edge
+* enh     in      enable, VDD level, low clears the decision
+* ibias   in      5 uA bias current, drawn by the bias block
+* out     out     decision, VDDL level, held until the next strobe
+
 .subckt comparator vdd vddl vss ina inb swaph swaphb clkh enh ibias out
 
 * invert the enable
@@ -73,6 +86,22 @@ xpkb qbar q vdd vdd sg13_hv_pmos w=0.5u l=2u
 xnkb qbar q vss vss sg13_hv_nmos w=0.5u l=2u
 * Clear the decision while disabled, so that the latch powers up in a state the circuit sets.
 xnclr q enb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* park the bias, preamp and latch tail at VSS while disabled
+* The bias line goes low rather than high, because the bias sink keeps pulling it
+* while the comparator alone is disabled.
+* 0.3/2: about 4 pA off at fast_hot against 5 uA, and 0.1 um2 of drain on pa and pb
+xoffbias ibias enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffbiassw biassw enb vss vss sg13_hv_nmos w=0.3u l=2u
+xofftailsw tailsw enb vss vss sg13_hv_nmos w=0.3u l=2u
+xofftail tail enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffpa pa enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffpb pb enb vss vss sg13_hv_nmos w=0.3u l=2u
+* 0.3/2: the latch tail only needs a DC level
+xofflt lt enb vss vss sg13_hv_nmos w=0.3u l=2u
+* Pull the strobe stack's middle node up, because a high strobe joins it to clkn, which is high while disabled.
+* 0.3/2: it only needs a DC level
+xoffnck nck enh vdd vdd sg13_hv_pmos w=0.3u l=2u
 
 * shift down to vddl
 * 2/0.4: only 1.08 V of gate drive at slow_cold

@@ -1,5 +1,10 @@
 * regtap feedback divider
 
+* pin  dir     function
+* out  in      buffer output, 0 to 2.4 V
+* fb   out     half of out
+* vss  supply  ground, also the resistors' substrate
+
 .subckt feedback out fb vss
 
 * Rf and Rg are built from eight identical 10 kohm rsil units, so the gain of 2

@@ -1,5 +1,15 @@
 * level shifter, VDDL to VDD, both outputs
 
+* pin     dir     function
+* vdd     supply  3.0 to 3.6 V
+* vddl    supply  logic supply, 1.08 to 1.32 V
+* vss     supply  ground
+* in      in      logic input, VDDL level
+* clamp   in      VDD level, high forces out low while VDDL is down
+* clampb  in      complement of clamp
+* out     out     in at VDD level
+* outb    out     complement of out
+
 .subckt level_shifter vdd vddl vss in clamp clampb out outb
 
 * invert the input on vddl

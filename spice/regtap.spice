@@ -1,5 +1,21 @@
 * regtap channel
 
+* pin      dir     function
+* vdd      supply  3.0 to 3.6 V
+* vddl     supply  logic supply, 1.08 to 1.32 V
+* vss      supply  ground
+* vref     in      bench reference, 1.2 V
+* vout     out     buffered set point, 0 to 2.4 V
+* sel0-31  in      coarse one-hot select, VDDL logic
+* fine0-4  in      fine code, VDDL logic, fine0 the LSB
+* trim0-6  in      offset trim code in half steps, VDDL logic
+* swap     in      swap the comparator inputs, VDDL logic
+* cmpclk   in      comparator strobe, VDDL logic
+* cmpen    in      comparator enable, VDDL logic
+* pwren    in      bias, buffer and trim power, VDDL logic
+* cmpout   out     comparator decision, VDDL logic
+* supok    out     supplies and reference good, VDDL logic
+
 .subckt regtap vdd vddl vss vref vout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 fine0 fine1 fine2 fine3 fine4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 swap cmpclk cmpen pwren cmpout supok
 
 * supplies and clamp
@@ -40,6 +56,7 @@ xls_sel30 vdd vddl vss sel30 clamp clampb selh30 level_shifter_single
 xls_sel31 vdd vddl vss sel31 clamp clampb selh31 level_shifter_single
 xls_clk vdd vddl vss cmpclk clamp clampb clkh level_shifter_single
 xls_cmpen vdd vddl vss cmpen clamp clampb cmpenh level_shifter_single
+xls_pwren vdd vddl vss pwren clamp clampb enh level_shifter_single
 
 * level shifters with both outputs
 xls_fine0 vdd vddl vss fine0 clamp clampb fineh0 finehb0 level_shifter
@@ -55,7 +72,6 @@ xls_trim4 vdd vddl vss trim4 clamp clampb trimh4 trimhb4 level_shifter
 xls_trim5 vdd vddl vss trim5 clamp clampb trimh5 trimhb5 level_shifter
 xls_trim6 vdd vddl vss trim6 clamp clampb trimh6 trimhb6 level_shifter
 xls_swap vdd vddl vss swap clamp clampb swaph swaphb level_shifter
-xls_pwren vdd vddl vss pwren clamp clampb enh enhb level_shifter
 
 * select wiring, estimated 20 fF each
 cw_sel0 selh0 vss 20f
@@ -101,6 +117,6 @@ xtrim vdd vss itrim trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 tri
 
 * comparator and bias
 xcmp vdd vddl vss vout vref swaph swaphb clkh cmpenh icmp cmpout comparator
-xbias vdd vss enh enhb ibuf itrim icmp bias
+xbias vdd vss enh ibuf itrim icmp bias
 
 .ends regtap

@@ -1,5 +1,13 @@
 * Segmented resistor-string DAC
 
+* pin        dir     function
+* vref       in      top of the coarse string, 1.2 V
+* vss        supply  ground, foot of the coarse string
+* selh0-31   in      coarse one-hot select, VDD level
+* fineh0-4   in      fine code, VDD level, fineh0 the LSB
+* finehb0-4  in      complement of fineh0-4
+* dac        out     selected tap, 0 to 1.2 V, no DC load
+
 .subckt string_dac vref vss selh0 selh1 selh2 selh3 selh4 selh5 selh6 selh7 selh8 selh9 selh10 selh11 selh12 selh13 selh14 selh15 selh16 selh17 selh18 selh19 selh20 selh21 selh22 selh23 selh24 selh25 selh26 selh27 selh28 selh29 selh30 selh31 fineh0 fineh1 fineh2 fineh3 fineh4 finehb0 finehb1 finehb2 finehb3 finehb4 dac
 
 * divide VREF into 32 segments

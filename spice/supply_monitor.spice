@@ -1,5 +1,14 @@
 * supply monitor
 
+* pin     dir     function
+* vdd     supply  3.0 to 3.6 V, also the monitored supply
+* vddl    supply  logic supply, monitored
+* vss     supply  ground
+* vref    in      bench reference, 1.2 V, monitored
+* supok   out     VDDL level, high a delay after VDD, VDDL and VREF are all good
+* clamp   out     VDD level, high while VDDL is low
+* clampb  out     complement of clamp
+
 .subckt supply_monitor vdd vddl vss vref supok clamp clampb
 
 * generate the bias
@@ -182,6 +191,12 @@ xna1 allb vddok and1 vss sg13_hv_nmos w=1u l=0.45u
 xna2 and1 vrefok and2 vss sg13_hv_nmos w=1u l=0.45u
 xna3 and2 vlgood and3 vss sg13_hv_nmos w=1u l=0.45u
 xna4 and3 dly vss vss sg13_hv_nmos w=1u l=0.45u
+* Pull each inner node of the stack to VDD while the NMOS below it is off, so that no
+* node sits between two off devices. allb is high then, so nothing conducts.
+* 0.5/0.4 as the NAND's own PMOS: it only sets a level
+xpn1 and1 vrefok vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xpn2 and2 vlgood vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xpn3 and3 dly vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 xpgd good allb vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 xngd good allb vss vss sg13_hv_nmos w=0.5u l=0.45u
 

@@ -1,5 +1,14 @@
 * regtap offset trim DAC
 
+* pin        dir     function
+* vdd        supply  3.0 to 3.6 V
+* vss        supply  ground
+* ibias      in      5 uA reference current, drawn by the bias block
+* trimh0-6   in      trim code, VDD level, a high bit steers into trimp
+* trimhb0-6  in      complement of trimh0-6
+* trimp      out     trim current into the buffer's folded node
+* trimn      out     trim current into the buffer's folded node
+
 .subckt trim_dac vdd vss ibias trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 trimhb1 trimhb2 trimhb3 trimhb4 trimhb5 trimhb6 trimp trimn
 
 * divide the 5 uA input by 16
