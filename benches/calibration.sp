@@ -10,7 +10,10 @@ rref vref vref_in 10
 cref vref_in 0 10p
 
 * 1 MHz clock and enable through 1 kohm
-vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
+* The clock reaches only the logic's input bridge, whose threshold at VDDL/2 makes its edges,
+* rising at 0.5025 us as a 5 ns pulse edge would. A sine sets no breakpoints, where the
+* pulse's corners cost about 30 timepoints a cycle in which the logic changes nothing.
+vclk clk_s 0 sin({vddl/2} {vddl/2} 1meg 0 0 -180.9)
 rclk clk_s clk 1k
 ven en_s 0 pwl(0 0 1u 0 1.005u {vddl})
 ren en_s en 1k
@@ -93,7 +96,8 @@ cload vout 0 50p
 
 * XSPICE devices lower trtol to 1. Raising it cut the channel bench's timepoints by 40 % with the same figures.
 * At 7 one mismatch sample stopped with a time step too small where the average is loaded, and 5 runs it.
-.options xtrtol=5
+* KLU gives the same figures as Sparse in less time.
+.options xtrtol=5 klu
 
 .control
 save v(vout) v(en) v(ready) v(cmpclk_l) v(cmpen_l) v(cal_sat) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
@@ -125,6 +129,7 @@ foreach bit 0 1 2 3 4 5 6
 end
 let cal_sat = v(cal_sat)[length(time) - 1] gt 0.5
 print error_before_lsb error_after_lsb error_signed_lsb vout_peak_v trim_code cal_sat
+rusage time totiter traniter tranpoints
 .endc
 
 .end

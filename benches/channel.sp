@@ -10,7 +10,10 @@ rref vref vref_in 10
 cref vref_in 0 10p
 
 * 1 MHz clock and enable through 1 kohm
-vclk clk_s 0 pulse(0 {vddl} 0.5u 5n 5n 0.495u 1u)
+* The clock reaches only the logic's input bridge, whose threshold at VDDL/2 makes its edges,
+* rising at 0.5025 us as a 5 ns pulse edge would. A sine sets no breakpoints, where the
+* pulse's corners cost about 30 timepoints a cycle in which the logic changes nothing.
+vclk clk_s 0 sin({vddl/2} {vddl/2} 1meg 0 0 -180.9)
 rclk clk_s clk 1k
 ven en_s 0 pwl(0 0 1u 0 1.005u {vddl})
 ren en_s en 1k
@@ -41,7 +44,8 @@ rcode9 code9_s code9 1k
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/regtap_cosim.vvp"]
 
 * XSPICE devices lower trtol to 1. Restoring 7 cut the timepoints by 40 % with the same figures.
-.options xtrtol=7
+* KLU gives the same figures as Sparse in less time.
+.options xtrtol=7 klu
 
 
 .control

@@ -84,21 +84,29 @@ rsel31 sel31_s sel31 1k
 .include ../spice/regtap.spice
 .include static.inc
 
-* Each point settles for over 15 loop time constants, so the default tolerance
-* leaves a solver error near 0.01 LSB.
+* Each point settles for over 15 loop time constants. A 31-code step still creeps
+* by about 0.002 LSB at the end of its 5 us, which is left in the figure.
+* KLU gives the same figures as Sparse in less time.
+.options klu
 
 .control
+set numdgt=10
 save v(vout)
 tran 0.5u 315u 0 2u
 
 * output at the end of each point
+* Measure VOUT less its nominal value and add that back, because meas keeps only 7 digits.
 let hold = 5e-6
+let lsb_ideal = 2.4 / 1024
 let volts = vector(63)
 let point = 0
 while point lt 63
   let at = (point + 1) * hold - 0.05e-6
-  meas tran value find v(vout) at=$&at
-  let volts[point] = value
+  let code = 32 * floor((point + 1) / 2) + 31 * (1 - point + 2 * floor(point / 2))
+  let nominal = code * lsb_ideal
+  let deviation = v(vout) - nominal
+  meas tran value find deviation at=$&at
+  let volts[point] = value + nominal
   let point = point + 1
 end
 

@@ -81,6 +81,9 @@ rfine4 losrc fine4 1k
 xdut vdd vddl 0 vref vout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 fine0 fine1 fine2 fine3 fine4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 swap cmpclk cmpen pwren cmpout supok regtap
 cl vout 0 50p
 
+* KLU gives the same figures as Sparse in less time.
+.options klu
+
 .control
 save v(vout)
 tran 20n 25u

@@ -12,6 +12,9 @@ cref vref_in 0 10p
 .include codes.inc
 .include static.inc
 
+* KLU gives the same figures as Sparse in less time.
+.options klu
+
 .control
 tran 50n 10u
 

@@ -46,6 +46,9 @@ cload vout 0 50p
 
 * A 35 mV carry settles to 10 uV within 3 us.
 
+* KLU gives the same figures as Sparse in less time.
+.options klu
+
 .control
 save v(vout)
 tran 0.5u 60u 0 1u
