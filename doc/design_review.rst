@@ -254,3 +254,85 @@ Review of the revised plan
      - The 50 mV bound is held at 50 pF. At 10 and 200 pF the highest VOUT
        is printed by the sequencing runs.
      - ``make sequence``
+
+Review of the specification as built
+------------------------------------
+
+The landed channel was read as netlists, benches, layout script, model and
+documents, with runs at one corner each. Rows marked open are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The sign-off took 417 CPU minutes, so CI could not finish on a 2-core
+       machine. Every tolerance lever was blocked by time-step stops named
+       vref_in.
+     - high
+     - KLU in the decks where it gives the same figures (calibration,
+       channel, dnl, op, trim, settle, supply), a sine bench clock where the
+       clock reaches only the logic's input bridge, a short transistor deck
+       for the model's comparison, and the select-shifter fault aimed at the
+       shifter's own row. The cause of the stops was not isolated in three
+       recorded attempts (``doc/failures.rst``), so only the calibration
+       deck takes reltol 1e-3, measured on all 32 samples.
+     - CPU lines of ``.ci/run``, recorded in ``doc/signoff_cost.rst``
+   * - B2
+     - The channel's operating point converged only with 1 Tohm on every
+       node (rshunt).
+     - high
+     - Power-down switches give every node a DC path with PWREN low, the
+       bias inverts its own enable, and rshunt is gone from the options.
+     - own rows ``op_agreement`` and ``op_powered_down``, op bench with the
+       transient fallback switched off, four corners
+   * - B3
+     - At fast_hot the folded cascode sits at the edge of saturation (8 mV
+       of Vds - Vdsat on the PMOS cascode at code 32).
+     - medium
+     - Open: a cascode bias that tracks the output stage and wider sinks.
+     - headroom row of the op bench, still to be built
+   * - B4
+     - The rejection from VDD falls to 21 dB at 100 kHz at typical and
+       18 dB at slow_cold, as the loop gain falls.
+     - high
+     - Open: the compensation moves off VDD-referred nodes, and every path
+       from VDD is found and cut.
+     - rejection rows at 1 kHz and 100 kHz, still to be built
+   * - B5
+     - ``make test`` failed on a fresh clone with no pytest, and CI tested
+       under a Python of its own.
+     - medium
+     - ``make test`` builds a venv under ``build/`` with pytest and
+       matplotlib, ``make channel`` builds the logic and the string first,
+       and ``.ci/run`` calls ``make test``.
+     - fresh clone with an empty HOME, ``make test`` then ``make channel``;
+       ``tests/test_setup.py``
+   * - B6
+     - Several power-sequencing cases are still open, yet the datasheet said
+       the supplies may rise in any order.
+     - medium
+     - Open: the cases are run again on the final monitor. The datasheet
+       claims only the orders that the runs show.
+     - ``make sequence``, ``sequence_target`` in ``signoff/pending``
+   * - B7
+     - Documents quoted figures that no run shows (VDDL threshold 0.82 V,
+       200 pF emptied within 1 us, a row printed twice, the logic power's
+       corner).
+     - low
+     - Each claim names its run or is gone.
+     - datasheet and README read against the release run
+   * - B8
+     - Bench loads are lighter than the circuit's, and only SEL has an
+       estimated wire load.
+     - low
+     - Open: loads from the fan-out and the drawn string, estimated wire
+       loads on DAC, TRIMP, TRIMN, the comparator's VOUT wire and the bias
+       lines.
+     - shifter, string and channel benches, still to be changed
