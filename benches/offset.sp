@@ -40,6 +40,11 @@ xdut vdd vddl 0 ina inb swaph swaphb clkh enh ibias out comparator
 * load with a logic input, estimated 10 fF
 cout out 0 10f
 
+* Integrate with backward Euler. With the second-order formulas a strobe edge
+* stopped two typical mismatch samples with a time step too small on vdd, and
+* the other six gave the same offsets either way.
+.options maxord=1
+
 .control
 save v(out) v(vddl) v(vdd)
 

@@ -281,8 +281,9 @@ documents, with runs at one corner each. Rows marked open are listed in
        clock reaches only the logic's input bridge, a short transistor deck
        for the model's comparison, and the select-shifter fault aimed at the
        shifter's own row. The cause of the stops was not isolated in three
-       recorded attempts (``doc/failures.rst``), so only the calibration
-       deck takes reltol 1e-3, measured on all 32 samples.
+       recorded attempts (``doc/failures.rst``). With reltol 1e-3 the
+       calibration deck stopped in 12 of its 32 samples, so no tolerance is
+       loosened and the sign-off stays over its budget.
      - CPU lines of ``.ci/run``, recorded in ``doc/signoff_cost.rst``
    * - B2
      - The channel's operating point converged only with 1 Tohm on every

@@ -54,7 +54,18 @@ Powered-up operating point failed at slow_cold and slow_hot
    shifter, whose high side is held only by the 0.3/4 latch PMOS. gmin
    stepping overpowered it near 1.3 uS, so the bias stayed off and then
    started abruptly. The bias now inverts ENH itself, as the buffer and the
-   comparator do, and PWREN has a shifter with the true output only.
+   comparator do. A shifter with the true output only for PWREN then failed
+   the powered-down operating point at fast_hot, singular on the buffer's
+   lo node, so PWREN keeps the shifter with both outputs and leaves the
+   complement unused.
+
+Offset samples stopped at a strobe edge
+   In the CI run without rshunt, typical mismatch samples 5 and 6 of the
+   offset bench stopped at 7.001 us, 1 ns into a strobe edge, with a time
+   step too small on vdd. With backward Euler (maxord 1) all eight typical
+   samples run, and the six that ran before give the same offsets to the
+   last digit, at about 35 s a sample against 12 s. The offset bench
+   integrates with backward Euler.
 
 Comparator drew 24 uA while disabled
    The first power-down switch on the strobe stack pulled nck to VSS, and a
@@ -106,9 +117,9 @@ Time-step stops named vref_in
    The first attempt cut the circuit down. The stop stays with the
    comparator removed, with the supply monitor removed, with every kit
    resistor replaced by an ideal one and with the MIM capacitors replaced by
-   plain ones. The string with its tree, the five fine shifters and the two
-   selected tap switches, with no buffer, stop at the first rising edge
-   (10.0031 us, 4 s). With the fine shifters replaced by ideal sources, with
+   plain ones. The string with its tap switches and tree and the five fine
+   shifters, with the selects held on segment 2 and no buffer, stops at the
+   first rising edge (10.0031 us, 4 s). With the fine shifters replaced by ideal sources, with
    only one of them real, or with their outputs buffered ideally into the
    tree, the run ends normally. vref_in is not involved: ngspice names the
    first node in its list that misses the convergence test, and vref_in is
@@ -136,19 +147,28 @@ Time-step stops named vref_in
    +0.62 and -0.64 V (cut-down deck, edge at 5 us), below VSS. 30 fF of
    estimated wiring on each FINEH and FINEHB line, both outputs taken from
    one latch node, and output devices of 2 um length each moved the stop
-   later (to 130 to 190 us) but none removed it, and cshunt 1e-15 stopped
-   the schematic deck at 50 us. Small capacitors on the shifters' inner
+   (to between 40 and 190 us) but none removed it. cshunt 1e-15 let the
+   extracted deck finish and stopped the schematic one at 50 us. Small capacitors on the shifters' inner
    nodes, the tree or the fine inputs each let the cut-down deck finish, so
    any change to the trajectory can move the stop, and none of them is a
    cure.
 
    No device term or node was found to carry the stop, so the decks keep
    the tolerances at which they have never stopped: reltol 1e-4, 5 ns code
-   edges and xtrtol 5 in the calibration deck. KLU alone gave the same
-   figures and is used. The kick on the fine taps is a glitch of the design
-   and not a numerical effect. VOUT moves by about 1 LSB for 0.5 us after a
-   fine code change (extracted string, typical), and the item stays listed
-   (``crossed_dnl_stop``).
+   edges and xtrtol 5 in the calibration deck. The calibration deck was
+   also run with KLU and reltol 1e-3 on all 32 samples. It took half the
+   time (132 s against 265 s at typical, nominal), but 12 samples stopped
+   the same way between 8.6 and 15 us, while the buffer comes up (4 of 8 at
+   typical, 6 at slow_cold, 1 each at fast_hot and slow_hot). With
+   backward Euler at reltol 1e-3 two typical samples, one of them a sample
+   that had stopped, ran through with the same trim decisions, but in 335
+   to 342 s. KLU alone gave the same figures and is used, and the item stays
+   listed (``crossed_dnl_stop``).
+
+   The kick on the fine taps is a glitch of the design and not a numerical
+   effect. VOUT overshoots its new value by up to 0.9 LSB after a fine code
+   change (scratch run of the dnl deck over its first three code changes,
+   extracted string, typical).
 
 Measures that read zero
    ``meas avg`` over a window that held no timepoint returned 0 instead of

@@ -56,7 +56,6 @@ xls_sel30 vdd vddl vss sel30 clamp clampb selh30 level_shifter_single
 xls_sel31 vdd vddl vss sel31 clamp clampb selh31 level_shifter_single
 xls_clk vdd vddl vss cmpclk clamp clampb clkh level_shifter_single
 xls_cmpen vdd vddl vss cmpen clamp clampb cmpenh level_shifter_single
-xls_pwren vdd vddl vss pwren clamp clampb enh level_shifter_single
 
 * level shifters with both outputs
 xls_fine0 vdd vddl vss fine0 clamp clampb fineh0 finehb0 level_shifter
@@ -72,6 +71,9 @@ xls_trim4 vdd vddl vss trim4 clamp clampb trimh4 trimhb4 level_shifter
 xls_trim5 vdd vddl vss trim5 clamp clampb trimh5 trimhb5 level_shifter
 xls_trim6 vdd vddl vss trim6 clamp clampb trimh6 trimhb6 level_shifter
 xls_swap vdd vddl vss swap clamp clampb swaph swaphb level_shifter
+* enhb is not used. With the single-output shifter, whose latch is loaded on one
+* side only, the powered-down operating point failed at fast_hot.
+xls_pwren vdd vddl vss pwren clamp clampb enh enhb level_shifter
 
 * select wiring, estimated 20 fF each
 cw_sel0 selh0 vss 20f
