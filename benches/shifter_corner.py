@@ -7,7 +7,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURES = ("delay_ns", "flips")
+# The static current shows the mismatch draw even where the count and delay do not change.
+FIGURES = ("delay_ns", "flips", "static_na")
+
+# An output that never crosses half of VDD has no delay to measure. The deck's
+# delays run from 1.9 us to its end at 5 us, so the delay is then printed as
+# that span, and only when the deck's own level check says the outputs never flipped.
+NO_EDGE_NS = 3100.0
 
 
 def fail(message):
@@ -39,13 +45,21 @@ def flip_corner_header(text):
 def read_figures(text):
     # Collect the figures, every one of which must be present and a number
     values = {}
+    unmeasured = set()
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
         if match and match.group(1) in FIGURES:
+            if match.group(1) == "delay_ns" and match.group(2) == "failed":
+                unmeasured.add("delay_ns")
+                continue
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 fail(f"{match.group(1)} is not a number: {match.group(2)}")
+    if "delay_ns" in unmeasured and "delay_ns" not in values:
+        if values.get("flips") != 0:
+            fail("delay_ns is not a number: failed, although the outputs flip")
+        values["delay_ns"] = NO_EDGE_NS
     missing = [name for name in FIGURES if name not in values]
     if missing:
         fail(f"missing from the ngspice output: {', '.join(missing)}")

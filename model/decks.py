@@ -163,7 +163,7 @@ def buffer_deck(header, netlist):
     complement = " ".join("low" if bit else "high" for bit in bits)
     body = ["vvdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
             f"vdac dac 0 {code_volts(NOISE_CODE):.9g} ac 1",
-            "xbias vdd 0 high low ibuf itrim vdd bias",
+            "xbias vdd 0 high ibuf itrim vdd bias",
             f"xtrim vdd 0 itrim {true} {complement} trimp trimn trim_dac",
             "xbuf vdd 0 dac fb vout high ibuf trimp trimn buffer",
             "xfb vout fb 0 feedback",

@@ -43,11 +43,26 @@ def test_header_without_slow_section_or_vdd_fails(header):
 
 
 def test_figures_known_answer():
-    values = shifter_corner.read_figures("delay_ns = 7.19e+00\nother = 3\nflips = 1\n")
-    assert values == {"delay_ns": pytest.approx(7.19), "flips": 1.0}
+    values = shifter_corner.read_figures("delay_ns = 7.19e+00\nother = 3\nflips = 1\nstatic_na = 0.52\n")
+    assert values == {"delay_ns": pytest.approx(7.19), "flips": 1.0, "static_na": pytest.approx(0.52)}
 
 
-@pytest.mark.parametrize("text", ["delay_ns = 7.19\n", "", "delay_ns = nan-ish\nflips = 1\n"])
+@pytest.mark.parametrize("text", ["delay_ns = 7.19\nstatic_na = 0.5\n", "", "delay_ns = nan-ish\nflips = 1\nstatic_na = 0.5\n",
+                                  "delay_ns = 7.19\nflips = 1\n"])
 def test_missing_or_garbled_figures_fail(text):
+    with pytest.raises(SystemExit):
+        shifter_corner.read_figures(text)
+
+
+@pytest.mark.parametrize("text", ["delay_ns = failed\nflips = 0\nstatic_na = 0.5\n",
+                                  "flips = 0\nstatic_na = 0.5\ndelay_ns = failed\n"])
+def test_outputs_that_never_flip_get_the_whole_span(text):
+    values = shifter_corner.read_figures(text)
+    assert values == {"delay_ns": pytest.approx(3100.0), "flips": 0.0, "static_na": pytest.approx(0.5)}
+
+
+@pytest.mark.parametrize("text", ["delay_ns = failed\nflips = 1\nstatic_na = 0.5\n", "delay_ns = failed\nstatic_na = 0.5\n",
+                                  "flips = 1\nstatic_na = 0.5\ndelay_ns = failed\n"])
+def test_unmeasured_delay_with_flipping_outputs_fails(text):
     with pytest.raises(SystemExit):
         shifter_corner.read_figures(text)
