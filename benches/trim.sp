@@ -46,8 +46,8 @@ cload vout 0 50p
 
 * A 35 mV carry settles to 10 uV within 3 us.
 
-* KLU gives the same figures as Sparse in less time.
-.options klu
+* Sparse, because with KLU the operating point at typical fell back to a transient that
+* then failed.
 
 .control
 save v(vout)
