@@ -125,7 +125,11 @@ Power-down
    Pull en low. The logic resets at once, PWREN falls, the bias, buffer and
    comparator are switched off, and an NMOS of about 1 kohm pulls VOUT to
    VSS. That resistance is its sizing, and no run measures the time it takes
-   to empty a given load on the present buffer. The coarse string keeps
+   to empty a given load on the present buffer. Every node of the channel
+   has a DC path while PWREN is low, so the operating point of a regulator
+   that contains regtap in shutdown converges with no help, and VOUT sits at
+   0.0022 mV there (op bench at fast_hot, schematic with the extracted
+   string). The coarse string keeps
    drawing its current from VREF (37.5 uA at typical and 40.9 uA at
    fast_hot in the vddl_absent runs). In the logic bench a fall of SUPOK
    resets the logic as en does, and calibration starts again when it rises.
@@ -343,5 +347,9 @@ CI prints after every run.
   the sign-off does not run, the trim range is 27.6 mV up and 28.5 mV down
   against 30 mV. At two other crossed corners the dnl and comparator
   testbenches stop with a time step too small (``doc/crossed_corners.rst``).
-- The whole sign-off took 417 CPU minutes in the CI run of 2026-12-21,
-  against its budget of 180 (``doc/signoff_cost.rst``).
+- The whole sign-off took 276.4 CPU minutes in the CI run of commit
+  b0a86c6, against its budget of 180, and more since the calibration and
+  trim decks went back to Sparse (``doc/signoff_cost.rst``).
+- Since the release run every node has a DC path with PWREN low and the
+  sign-off runs without rshunt. The figures in this datasheet are still the
+  release run's, except where another run is named.

@@ -283,7 +283,9 @@ documents, with runs at one corner each. Rows marked open are listed in
        shifter's own row. The cause of the stops was not isolated in three
        recorded attempts (``doc/failures.rst``). With reltol 1e-3 the
        calibration deck stopped in 12 of its 32 samples, so no tolerance is
-       loosened and the sign-off stays over its budget.
+       loosened. The CI run of b0a86c6 took 276.4 CPU minutes, and the
+       calibration and trim decks went back to Sparse after it, so the
+       sign-off stays over its budget (open).
      - CPU lines of ``.ci/run``, recorded in ``doc/signoff_cost.rst``
    * - B2
      - The channel's operating point converged only with 1 Tohm on every

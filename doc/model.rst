@@ -205,7 +205,9 @@ Figures
 
 The figures below come from two runs of the bench,
 ``signoff sim signoff/regtap.toml model`` at typical and at fast_hot, with
-every block from its schematic and the extracted string. The model columns
+every block from its schematic and the extracted string, made before the
+power-down paths were added to the blocks. On the present netlists a run at
+fast_hot gave the same boundaries and 0.00008 LSB of agreement. The model columns
 come from the model, the held-deck columns from the transistors. At both
 corners the six largest boundaries of the model were 26 to 31, and boundary
 1 was added to them.

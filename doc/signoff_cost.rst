@@ -3,22 +3,34 @@ Sign-off cost
 
 The whole sign-off, ``signoff run`` on every configuration in ``signoff/``
 with the faults, is budgeted at 180 CPU minutes, so that CI finishes well
-inside its time on a 2-core machine. ``.ci/run`` prints the CPU minutes of
-each configuration's run, taken by bash's ``time`` over the run and every
-process it waited for. The table below gives each bench's share, made by
-``scripts/signoff_cost.py`` from the run folders of the same CI run. It
+inside its 120 minutes on a 2-core machine. ``.ci/run`` prints the CPU
+minutes of each configuration's run, taken by bash's ``time`` over the run and
+every process it waited for. The table below gives each bench's share, made
+by ``scripts/signoff_cost.py`` from the run folders of the same CI run. It
 times each simulation from its command line to the last write of its log,
 which is its CPU time when no more runs than cores are going, and it takes
 the layout checks from the report. Nothing in CI gates on these times.
 
 The figures come from the CI run of 2026-12-21 on a clean clone of commit
-1f81056, on an 8-core machine with nothing else running. Its ``== cpu``
-lines gave 413.3 CPU minutes (69.9 minutes of wall time) for
-``signoff/regtap.toml`` and 3.9 CPU minutes (0.7 minutes of wall time) for
-``signoff/string_dac.toml``, so 417.2 CPU minutes in all, 237 minutes or
-132 % over the budget of 180. The table was made with
+b0a86c6 with an empty HOME, on an 8-core machine. Its ``== cpu`` lines gave
+
+.. code-block:: text
+
+   == cpu signoff/regtap.toml: 273.0 CPU minutes, 45.1 minutes of wall time
+   == cpu signoff/string_dac.toml: 3.4 CPU minutes, 1.0 minutes of wall time
+
+Total 276.4 CPU minutes, 96.4 minutes or 54 % over the budget of 180
+(417.2 in the CI run of 1f81056). The table was made with
 ``scripts/signoff_cost.py`` from that run's folders, and its runs add up to
-423.0 minutes.
+300.8 minutes, because a run's span includes time spent waiting for a core.
+That run failed three rows: two calibration samples and the trim bench at
+typical, whose operating points fell back to a transient that failed with
+KLU. Commit cd92284 put both decks back on Sparse. In its CI run the
+calibration samples at typical took about 480 s each against about 275 s
+with KLU. Estimated from those samples, Sparse adds roughly 100 CPU minutes
+to the calibration line below, so the sign-off as it stands costs about 370
+CPU minutes, which needs about 185 minutes on a 2-core machine against CI's
+120.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +42,11 @@ lines gave 413.3 CPU minutes (69.9 minutes of wall time) for
    * - regtap
      - calibration
      - 32
-     - 204.6
+     - 146.5
    * - regtap
      - channel
      - 4
-     - 33.4
+     - 24.7
    * - regtap
      - comparator
      - 4
@@ -42,23 +54,23 @@ lines gave 413.3 CPU minutes (69.9 minutes of wall time) for
    * - regtap
      - dnl
      - 4
-     - 37.8
+     - 41.4
    * - regtap
      - fault buffer_compensation
      - 12
-     - 0.6
+     - 1.1
    * - regtap
      - fault calibration_average_low
      - 1
-     - 0.1
+     - 0.0
    * - regtap
      - fault select_shifter_on_vddl
      - 4
-     - 44.2
+     - 0.4
    * - regtap
      - flow
      - 1
-     - 4.7
+     - 3.9
    * - regtap
      - logic
      - 1
@@ -66,31 +78,31 @@ lines gave 413.3 CPU minutes (69.9 minutes of wall time) for
    * - regtap
      - loop
      - 36
-     - 1.9
+     - 2.0
    * - regtap
      - model
      - 4
-     - 45.2
+     - 11.1
    * - regtap
      - monitor
      - 4
-     - 2.9
+     - 3.1
    * - regtap
      - noise
      - 4
-     - 5.0
+     - 21.1
    * - regtap
      - offset
      - 32
-     - 5.6
+     - 15.2
    * - regtap
      - op
      - 4
-     - 9.5
+     - 5.6
    * - regtap
      - settle
      - 4
-     - 8.3
+     - 6.6
    * - regtap
      - shifter_corner
      - 4
@@ -98,83 +110,129 @@ lines gave 413.3 CPU minutes (69.9 minutes of wall time) for
    * - regtap
      - startup
      - 5
-     - 1.6
+     - 2.0
    * - regtap
      - supply
      - 1
-     - 0.8
+     - 0.4
    * - regtap
      - trim
      - 4
-     - 10.9
+     - 6.9
    * - string_dac
      - drc check
      - 1
-     - 0.3
+     - 0.5
    * - string_dac
      - lvs check
      - 1
-     - 0.0
+     - 0.1
    * - string_dac
      - pex check
      - 1
-     - 0.0
+     - 0.1
    * - string_dac
      - string
      - 16
-     - 3.8
+     - 6.4
    * - total
      -
      -
-     - 423.0
+     - 300.8
+
+Against the budget
+------------------
+
+The budget table of the plan (Sign-off cost in the architecture) and the
+run above, in CPU minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget
+     - CI run of b0a86c6
+   * - calibration (32 runs)
+     - 90
+     - 146.5 (about 250 on Sparse, estimated from the typical samples)
+   * - channel (4 runs)
+     - 16
+     - 24.7
+   * - dnl, once a corner
+     - 20
+     - 41.4
+   * - model
+     - 8
+     - 11.1
+   * - op
+     - 6
+     - 5.6
+   * - other benches and own rows
+     - 20
+     - 59.0 (noise 21.1 and offset 15.2 of it)
+   * - string_dac
+     - 4
+     - 7.1
+   * - logic bench and flow
+     - 6
+     - 4.0
+   * - faults
+     - 8
+     - 1.5
+   * - total
+     - 178
+     - 300.8
 
 Where the time goes
 -------------------
 
-The calibration bench is about half of the run: 32 mismatch samples at
-about 6.4 minutes each, against the 2.5 minutes planned. In the CI run before
-the model, the logic bench and the flow were added, the same samples took
-4.5 minutes, and the benches that did not change (channel, dnl) took about
-26 % longer here than there. The rest of the calibration bench's rise,
-roughly 13 %, is the tighter time-step control (xtrtol 5 instead of 7) that lets every
-sample finish. The dnl deck comes next, because it runs three times at each
-corner (its own row, the model's own transistor run and the select-shifter
-fault), 127 minutes in all, and then the channel bench. The flow takes about
-5 minutes, and the logic bench and reset test a few seconds.
+The calibration bench is more than half of the run, with 32 mismatch
+samples of the whole channel and the logic in d_cosim. Each sample spends
+most of its timepoints after the 24 comparator strobes, and about 20 s to
+40 s in its operating point, which without rshunt converges by dynamic gmin
+stepping. The dnl bench comes next. It now runs once a corner, because the
+model bench compares the model with a short transistor deck of its own
+(about 2 minutes a corner) and the select-shifter fault is aimed at the
+shifter's own bench. The noise bench needs Sparse for ``.noise``, and its
+operating point at slow_cold took about 17 minutes.
 
-The first cut took 428 CPU minutes. Its calibration sample took 458 s and
-its channel run about 16 minutes. The levers that were used are fewer idle
-devices (one CLAMP inverter for every level shifter, no complementary output
-where it is unused, one device for each trim bit), benches that start from
-the converged operating point instead of ramping VDD from zero, and
-``xtrtol=7`` in the benches with the logic in d_cosim, which cut the channel
-bench's timepoints by 40 % with the same figures.
+Levers taken
+------------
 
-Three things keep the run over its budget:
+.. list-table::
+   :header-rows: 1
 
-- The calibration bench runs the logic in d_cosim. Running the two searches
-  in the bench's control block with pauses and ``resume`` was tried first and
-  stopped most mismatch samples with a time step too small after a resume
-  (``doc/failures.rst``). Every comparator strobe edge costs about 100
-  timepoints, and a sample has 24 of them.
-- The dnl bench holds each of its 63 codes in a transient, because a DC
-  sweep with the level shifters in the path fell back to gmin stepping at
-  every point where a shifter flips (about 30 s a point). Each held code
-  costs about 150 timepoints. The deck now runs three times a corner: as its
-  own row, inside the model's bench, which must make its own transistor run,
-  and under the select-shifter fault, which is aimed at it because it is the
-  shortest row that the fault fails.
+   * - Lever
+     - Effect
+   * - KLU in the channel, dnl, op, settle and supply decks
+     - 17 to 50 % less time a run with the same figures (scratch runs at
+       typical, each against Sparse)
+   * - Sine bench clock where the clock reaches only the logic's bridge
+     - no breakpoints from the pulse's corners, same figures (calibration
+       at typical, nominal)
+   * - Short transistor deck in the model bench
+     - about 2.3 minutes a corner against 11.3
+   * - select-shifter fault aimed at ``shifter_flip``
+     - 4 short runs against four dnl transients (44 CPU minutes)
+   * - powered-down operating point read from the start of the op bench's
+       power-up transient
+     - one operating point less a corner
 
-- The channel bench keeps the logic's sg13g2_buf_1 drivers at transistor
-  level. They and the XSPICE devices raise the cost of each iteration by
-  about 45 % against the calibration bench, which drives the shifters
-  through 1 kohm.
+Attempts at the shortfall
+-------------------------
 
-The dnl deck was profiled at typical with ``rusage all`` and its time vector
-written out: 41,508 iterations at about 12 ms each, 7,841 accepted and 2,604
-rejected timepoints, and 6,221 of the accepted points in the first 15 ns
-after one of the 63 code changes. The 5 us hold is therefore no lever. With
-1 nF instead of 10 pF at the reference pin the run took exactly the same
-iterations and timepoints, and with 50 ns instead of 5 ns input edges it
-stopped with a time step too small during the first code change
-(``doc/failures.rst``). The cost stays, and it is counted here.
+The budget needs the calibration bench at about 2.8 minutes a sample, and
+these attempts were recorded on it (``doc/failures.rst``):
+
+1. KLU with the sine clock took 4.4 minutes at typical (nominal, 265 s on a
+   busy machine), and two mismatch samples of the CI run then fell back to
+   a transient operating point that failed, so the deck is back on Sparse.
+2. KLU with reltol 1e-3 halved the time (132 s) with the same trim codes,
+   but 12 of the 32 samples stopped with a time step too small while the
+   buffer came up.
+3. Backward Euler with reltol 1e-3 ran two typical samples, one of them a
+   sample that had stopped, with the same trim codes, but in 335 to 342 s.
+
+No tolerance lever is safe while the cause of the time-step stops is not
+found, so the sign-off stays over its budget and the shortfall is listed in
+``signoff/pending`` (``signoff_cost``).

@@ -68,29 +68,30 @@ of the bench, so the start-up command at four corners also runs the 3.6 V
 point at each of them. A command runs one simulation at a time unless you add
 `-j 2` or more. The last column is the CPU time of one run in the CI run
 recorded in `doc/signoff_cost.rst`, so a command takes about that many
-minutes times its runs.
+minutes times its runs. The operating-point command also prints the new row
+for VOUT powered down.
 
-| Results rows | Command | Runs | CPU minutes a run (from the sign-off cost record) |
+| Results rows | Command | Runs | CPU minutes a run (CI run of b0a86c6, `doc/signoff_cost.rst`) |
 |---|---|---|---|
-| Boundary DNL at VOUT | `signoff sim signoff/regtap.toml dnl --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 9.5 |
-| Boundary DNL of the drawn string alone | `signoff sim signoff/string_dac.toml string --corner typical,slow_cold,fast_hot,slow_hot --samples 4` | 16 | 0.2 |
-| Model against transistors, INL | `signoff sim signoff/regtap.toml model --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 11.3 |
-| Midscale error after and before calibration, highest VOUT from PWREN to ready | `signoff sim signoff/regtap.toml calibration --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 6.4 |
-| Enable to calibrated, tracking error, full-scale error, highest VOUT from EN | `signoff sim signoff/regtap.toml channel --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 8.4 |
-| Step 480 to 544 and back | `signoff sim signoff/regtap.toml settle --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.1 |
-| Phase margin, 10 to 200 pF and at three VOUT levels | `signoff sim signoff/regtap.toml loop --corner typical,slow_cold,fast_hot,slow_hot` | 36 | 0.05 |
-| Output noise | `signoff sim signoff/regtap.toml noise --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.3 |
-| Supply plus reference current | `signoff sim signoff/regtap.toml supply --corner typical` | 1 | 0.8 |
-| Bias start-up | `signoff sim signoff/regtap.toml startup --corner typical,slow_cold,fast_hot,slow_hot` | 8 | 0.3 |
-| Bias start-up at VDD 3.6 V, VDDL 1.32 V | `signoff sim signoff/regtap.toml startup --corner slow_cold` | 2 | 0.3 |
-| Operating point against a power-up transient | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.4 |
-| Trim range, search step, smallest half step | `signoff sim signoff/regtap.toml trim --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.7 |
-| Comparator offset | `signoff sim signoff/regtap.toml offset --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 0.2 |
-| Comparator decision time and input noise | `signoff sim signoff/regtap.toml comparator --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.4 |
-| VDD-good and VDDL thresholds | `signoff sim signoff/regtap.toml monitor --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.7 |
-| Level shifter at mos_sf | `signoff sim signoff/regtap.toml shifter_corner --corner slow_cold --samples 4` | 4 | 0.1 |
+| Boundary DNL at VOUT | `signoff sim signoff/regtap.toml dnl --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 10.4 |
+| Boundary DNL of the drawn string alone | `signoff sim signoff/string_dac.toml string --corner typical,slow_cold,fast_hot,slow_hot --samples 4` | 16 | 0.4 |
+| Model against transistors, INL | `signoff sim signoff/regtap.toml model --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.8 |
+| Midscale error after and before calibration, highest VOUT from PWREN to ready | `signoff sim signoff/regtap.toml calibration --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 4.6 (about 8 on Sparse) |
+| Enable to calibrated, tracking error, full-scale error, highest VOUT from EN | `signoff sim signoff/regtap.toml channel --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 6.2 |
+| Step 480 to 544 and back | `signoff sim signoff/regtap.toml settle --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.7 |
+| Phase margin, 10 to 200 pF and at three VOUT levels | `signoff sim signoff/regtap.toml loop --corner typical,slow_cold,fast_hot,slow_hot` | 36 | 0.06 |
+| Output noise | `signoff sim signoff/regtap.toml noise --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 5.3 |
+| Supply plus reference current | `signoff sim signoff/regtap.toml supply --corner typical` | 1 | 0.4 |
+| Bias start-up | `signoff sim signoff/regtap.toml startup --corner typical,slow_cold,fast_hot,slow_hot` | 8 | 0.4 |
+| Bias start-up at VDD 3.6 V, VDDL 1.32 V | `signoff sim signoff/regtap.toml startup --corner slow_cold` | 2 | 0.4 |
+| Operating point against a power-up transient | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.4 |
+| Trim range, search step, smallest half step | `signoff sim signoff/regtap.toml trim --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.7 (more on Sparse) |
+| Comparator offset | `signoff sim signoff/regtap.toml offset --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 0.5 |
+| Comparator decision time and input noise | `signoff sim signoff/regtap.toml comparator --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.35 |
+| VDD-good and VDDL thresholds | `signoff sim signoff/regtap.toml monitor --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.8 |
+| Level shifter at mos_sf | `signoff sim signoff/regtap.toml shifter_corner --corner slow_cold --samples 4` | 4 | 0.08 |
 | Failed checks of the logic testbench, unknown output bits | `signoff sim signoff/regtap.toml logic` | 1 | 0.1 |
-| Setup and hold slack, violations after routing | `signoff sim signoff/regtap.toml flow` | 1 | 4.7 |
+| Setup and hold slack, violations after routing | `signoff sim signoff/regtap.toml flow` | 1 | 3.9 |
 
 The drawn string's DRC, LVS and extraction come from
 `signoff run signoff/string_dac.toml`, which takes about 4 CPU minutes.
@@ -129,6 +130,7 @@ the least, typical and greatest value of every row.
 | Bias start-up | <= 10 us | 1.17 us | slow_hot | startup |
 | Bias start-up at VDD 3.6 V, VDDL 1.32 V | <= 10 us | 0.93 us | slow_cold | startup |
 | Operating point against a power-up transient | <= 0.5 LSB | 0.0021 LSB | slow_cold | op |
+| VOUT from the powered-down operating point (new row, see below) | within 10 mV of VSS | 0.0022 mV | fast_hot | op |
 | Trim range up and down from code 64 | >= 30 mV | +33.1 / -34.1 mV | slow_cold | trim |
 | Trim search step | <= 1.5 mV | 1.18 mV | fast_hot | trim |
 | Smallest trim half step at the carries | >= 0 mV | 0.52 mV | slow_cold | trim |
@@ -142,6 +144,20 @@ the least, typical and greatest value of every row.
 | Unknown output bits after reset | 0 | 0 | | logic |
 | Setup / hold slack at slow and fast, 5 % derate, 1 MHz | >= 0 ns | 19.5 / 0.112 ns | | flow |
 | Violations after detailed routing | 0 | 0 | | flow |
+
+Since that run every node of the channel has a DC path with PWREN low, and
+rshunt has left the sign-off options, so the operating point needs no help.
+The decks run on KLU where it gives the same figures, and the model bench
+compares with a short transistor deck of its own. The CI run of commit
+b0a86c6 (2026-12-21, clean clone, empty HOME) met every row but three: two
+calibration samples gave no value, and neither did the trim bench at
+typical, because their operating points fell back with KLU to a transient
+that failed. The calibration and trim decks are on Sparse since commit
+cd92284. The new row for VOUT powered down comes from `signoff sim
+signoff/regtap.toml op --corner fast_hot` on the present netlists, which
+also gave 0.00019 LSB for the operating point against the transient
+(schematic with the extracted string). The other rows above are the release
+run's until the next full run replaces them.
 
 The drawn string is clean in DRC and matches its schematic in LVS (194
 devices, 45 ports), and it measures 178.75 x 73.10 um with 1.32 pF of
