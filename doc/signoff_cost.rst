@@ -27,10 +27,10 @@ That run failed three rows: two calibration samples and the trim bench at
 typical, whose operating points fell back to a transient that failed with
 KLU. Commit cd92284 put both decks back on Sparse. In its CI run the
 calibration samples at typical took about 480 s each against about 275 s
-with KLU. Estimated from those samples, Sparse adds roughly 100 CPU minutes
-to the calibration line below, so the sign-off as it stands costs about 370
-CPU minutes, which needs about 185 minutes on a 2-core machine against CI's
-120.
+with KLU, and those at slow_cold over 20 minutes each, most of it in the
+operating point. Estimated from those samples the calibration line grows to
+roughly 400 CPU minutes and the sign-off to over 500, far beyond what a
+2-core machine can run in CI's 120 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,7 @@ run above, in CPU minutes:
      - CI run of b0a86c6
    * - calibration (32 runs)
      - 90
-     - 146.5 (about 250 on Sparse, estimated from the typical samples)
+     - 146.5 (roughly 400 on Sparse, estimated from the typical and slow_cold samples)
    * - channel (4 runs)
      - 16
      - 24.7
