@@ -45,18 +45,18 @@ def flip_corner_header(text):
 def read_figures(text):
     # Collect the figures, every one of which must be present and a number
     values = {}
-    unmeasured = set()
+    delay_failed = False
     for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
         if match and match.group(1) in FIGURES:
             if match.group(1) == "delay_ns" and match.group(2) == "failed":
-                unmeasured.add("delay_ns")
+                delay_failed = True
                 continue
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 fail(f"{match.group(1)} is not a number: {match.group(2)}")
-    if "delay_ns" in unmeasured and "delay_ns" not in values:
+    if delay_failed and "delay_ns" not in values:
         if values.get("flips") != 0:
             fail("delay_ns is not a number: failed, although the outputs flip")
         values["delay_ns"] = NO_EDGE_NS
