@@ -96,9 +96,10 @@ cload vout 0 50p
 
 * XSPICE devices lower trtol to 1. Raising it cut the channel bench's timepoints by 40 % with the same figures.
 * At 7 one mismatch sample stopped with a time step too small where the average is loaded, and 5 runs it.
-* Sparse, because with KLU the operating point of two mismatch samples fell back to a
-* transient that then failed.
-.options xtrtol=5
+* KLU. Its operating point of two mismatch samples once fell back to a transient that
+* failed: the logic's outputs are all low at the operating point, so no tap was selected
+* and the string floated. The buffer's power-down pull on the DAC node holds it now.
+.options xtrtol=5 klu
 
 .control
 save v(vout) v(en) v(ready) v(cmpclk_l) v(cmpen_l) v(cal_sat) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)

@@ -46,8 +46,10 @@ cload vout 0 50p
 
 * A 35 mV carry settles to 10 uV within 3 us.
 
-* Sparse, because with KLU the operating point at typical fell back to a transient that
-* then failed.
+* KLU: at all four corners the ranges, steps and smallest half step lie within 0.01 mV
+* of the release run's figures on Sparse. Its operating point at typical once fell back
+* to a transient that failed; it converges by gmin stepping now.
+.options klu
 
 .control
 save v(vout)

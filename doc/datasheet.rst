@@ -103,7 +103,8 @@ Power-up
    have been simulated, and the ones still open, are in `Power sequencing`_.
 
 Calibration
-   The logic holds code 512 (VOUT = 1.2 V) and waits 16 cycles while the
+   Reset parks the string at code 0. At the first edge after the reset is
+   released the logic loads code 512 (VOUT = 1.2 V) and waits 16 cycles while the
    bias starts and VOUT settles, at most 1.234 V over the 32 calibration
    samples. Search A (swap low) and search B (swap high) each find a 6-bit
    trim code in 12 cycles, one bit every two cycles. The logic then loads
@@ -124,7 +125,10 @@ Code updates
 Power-down
    Pull en low. The logic resets at once, PWREN falls, the bias, buffer and
    comparator are switched off, and an NMOS of about 1 kohm pulls VOUT to
-   VSS. That resistance is its sizing, and no run measures the time it takes
+   VSS. A 0.3/2 NMOS holds the DAC node at VSS, so the string's output has a
+   DC path even with no tap selected, as while VDDL is down; with VDDL up
+   the reset selects code 0, whose tap is VSS, so this pull draws nothing
+   from VREF. That resistance is its sizing, and no run measures the time it takes
    to empty a given load on the present buffer. Every node of the channel
    has a DC path while PWREN is low, so the operating point of a regulator
    that contains regtap in shutdown converges with no help, and VOUT sits at

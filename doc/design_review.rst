@@ -292,7 +292,11 @@ documents, with runs at one corner each. Rows marked open are listed in
        node (rshunt).
      - high
      - Power-down switches give every node a DC path with PWREN low, the
-       bias inverts its own enable, and rshunt is gone from the options.
+       bias inverts its own enable, and rshunt is gone from the options. A
+       pull holds the DAC node at VSS, because with no tap selected (the
+       logic's outputs at the operating point, or VDDL down) the string and
+       tree floated, and reset parks the string at code 0 so that the pull
+       draws nothing from VREF.
      - own rows ``op_agreement`` and ``op_powered_down``, op bench with the
        transient fallback switched off, four corners
    * - B3

@@ -59,6 +59,34 @@ Powered-up operating point failed at slow_cold and slow_hot
    lo node, so PWREN keeps the shifter with both outputs and leaves the
    complement unused.
 
+Calibration operating points failed under KLU
+   In the CI run of b0a86c6 the calibration deck's operating point fell back
+   to a transient for four mismatch samples under KLU, and for sample 7 at
+   slow_cold and sample 8 at typical that transient failed too. On Sparse
+   every sample converged by dynamic gmin stepping, but a slow_cold sample's
+   transient had not finished after 60 minutes (CI run of 34cd708), so
+   Sparse could not stay. The cause: d_cosim's outputs are all low at the
+   operating point, so no coarse tap was selected, and the fine string, the
+   tree and the DAC node (the buffer's input gate) had no DC path but switch
+   leakage; they sat at 0.367 V in slow_cold sample 1 on Sparse. The same
+   state occurs in silicon while VDDL is down. A 1 Gohm test resistor from
+   the DAC node to VSS alone made typical sample 8 converge under KLU.
+   Fix: a 0.3/2 NMOS in the buffer pulls the DAC node to VSS while the buffer
+   is disabled, and the logic's reset parks the string at code 0, whose tap
+   is VSS, so that the pull draws nothing from VREF while the logic is held
+   in reset with VDDL up; the Wait state loads midscale at its first edge.
+   With it the operating points of 28 samples (all but slow_hot samples 5 to
+   8, whose decks were not at hand) converged under KLU: 25 by dynamic gmin
+   stepping, and typical 6 and 8 and fast_hot 8 through the transient
+   fallback, which now finishes. KLU has no absolute pivot tolerance and
+   reports a singular matrix during gmin stepping where Sparse does not
+   (SuiteSparse issue "Addition of Absolute Pivot Tolerance for ngspice");
+   that remainder is listed as op_fallback. Full calibration runs of six
+   samples under KLU (typical 6 and 8, fast_hot 8, slow_cold 1 and 7,
+   slow_hot 5) met both rows: error after calibration 0.113 to 0.250 LSB,
+   highest VOUT 1.218 to 1.232 V, about 255 to 310 CPU seconds each. The trim
+   deck's operating point converges under KLU at all four corners too.
+
 Offset samples stopped at a strobe edge
    In the CI run without rshunt, typical mismatch samples 5 and 6 of the
    offset bench stopped at 7.001 us, 1 ns into a strobe edge, with a time
@@ -84,6 +112,9 @@ Operating point with VDDL absent
    With VDD up and VDDL at zero the operating point of the channel does not
    converge at typical (every node ends as nan), although it converges at
    fast_hot. It is not found yet which node fails, and it stays listed.
+   Rerun at typical with the DAC node's power-down pull (above): it still
+   fails, first singular on the supply monitor's divider (div45), and the
+   transient fallback ends with no data.
 
 VDDL dip run stopped on the monitor
    In the sequencing run that dips VDDL to 0.4 V with randomised flops, the

@@ -20,6 +20,9 @@ module regtap_ctrl (
     localparam int WaitCycles  = 16;
     localparam int ReadyCycles = 4;
     localparam logic [9:0] MidCode  = 10'd512;
+    // Reset parks the string at code 0, whose tap is VSS, where the buffer's
+    // power-down pull holds the DAC node, so the pull draws nothing from VREF.
+    localparam logic [9:0] ResetCode = 10'd0;
     localparam logic [5:0] MidTrim  = 6'd32;
     localparam logic [6:0] MidTrimHalf = {MidTrim, 1'b0};
 
@@ -89,8 +92,8 @@ module regtap_ctrl (
             cmp_en       <= 1'b0;
             pwr_en       <= 1'b0;
             cal_sat      <= 1'b0;
-            sel          <= 32'd1 << MidCode[9:5];
-            fine         <= MidCode[4:0];
+            sel          <= 32'd1 << ResetCode[9:5];
+            fine         <= ResetCode[4:0];
             ready_count  <= '0;
             ready        <= 1'b0;
         end else begin
@@ -100,6 +103,8 @@ module regtap_ctrl (
                 // power-up wait at the middle trim code
                 Wait: begin
                     cmp_en <= 1'b1;
+                    sel    <= 32'd1 << MidCode[9:5];
+                    fine   <= MidCode[4:0];
                     if (count == WaitCycles - 1) begin
                         state        <= SearchA;
                         count        <= '0;

@@ -21,6 +21,7 @@ module logic_bench;
     localparam int LastEdge     = ReadyEdge + 8;
 
     localparam logic [9:0] MidCode = 10'd512;
+    localparam logic [9:0] ResetCode = 10'd0;
     localparam int         MidTrim = 64;
 
     logic        clk = 1'b0;
@@ -197,8 +198,8 @@ module logic_bench;
               $sformatf("%s: control outputs %b, not all low", when,
                         {pwr_en, cmp_en, swap, cmp_clk, ready, cal_sat}));
         check(trim === 7'(MidTrim), $sformatf("%s: trim %0d, not %0d", when, trim, MidTrim));
-        check(sel === 32'd1 << MidCode[9:5] && fine === MidCode[4:0],
-              $sformatf("%s: sel %h fine %0d, not code %0d", when, sel, fine, MidCode));
+        check(sel === 32'd1 << ResetCode[9:5] && fine === ResetCode[4:0],
+              $sformatf("%s: sel %h fine %0d, not code %0d", when, sel, fine, ResetCode));
     endtask
 
     // Messages are formatted only on a mismatch, which keeps the monitor fast.
@@ -223,7 +224,7 @@ module logic_bench;
         if (n < FirstActive) begin
             want_control = 6'b0;
             want_trim = 7'(MidTrim);
-            want_code = MidCode;
+            want_code = ResetCode;
         end else begin
             strobe = n >= SearchAStart && n < AverageEdge && (n - SearchAStart) % 2 == 0;
             want_control = {1'b1, n < AverageEdge, n >= SearchBStart - 1 && n < AverageEdge, strobe,

@@ -113,6 +113,13 @@ xoffpa pa enh vdd vdd sg13_hv_pmos w=0.3u l=2u
 xoffpb pb enh vdd vdd sg13_hv_pmos w=0.3u l=2u
 xofflo lo enh vdd vdd sg13_hv_pmos w=0.3u l=2u
 
+* hold the DAC node at VSS while disabled
+* With no tap selected, as while VDDL is down, the fine string and the tree had no
+* DC path but switch leakage. Reset parks the string at code 0, whose tap is VSS, so
+* the pull then draws nothing from VREF.
+* 0.3/2: about 10 pA off at fast_hot into a tap of tens of kohm, under 1 uV
+xoffinp inp enb vss vss sg13_hv_nmos w=0.3u l=2u
+
 * park the cascode and class-AB bias stacks at their own rails
 * 0.3/2: under 10 pA off at fast_hot against 2.5 uA in each stack
 xoffvpc vpc enh vdd vdd sg13_hv_pmos w=0.3u l=2u
