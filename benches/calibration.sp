@@ -99,7 +99,10 @@ cload vout 0 50p
 * KLU. Its operating point of two mismatch samples once fell back to a transient that
 * failed: the logic's outputs are all low at the operating point, so no tap was selected
 * and the string floated. The buffer's power-down pull on the DAC node holds it now.
-.options xtrtol=5 klu
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options xtrtol=5 klu gminfactor=3
 
 .control
 save v(vout) v(en) v(ready) v(cmpclk_l) v(cmpen_l) v(cal_sat) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)

@@ -45,7 +45,10 @@ rcode9 code9_s code9 1k
 
 * XSPICE devices lower trtol to 1. Restoring 7 cut the timepoints by 40 % with the same figures.
 * KLU gives the same figures as Sparse in less time.
-.options xtrtol=7 klu
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options xtrtol=7 klu gminfactor=3
 
 
 .control

@@ -87,7 +87,10 @@ rsel31 sel31_s sel31 1k
 * Each point settles for over 15 loop time constants. A 31-code step still creeps
 * by about 0.002 LSB at the end of its 5 us, which is left in the figure.
 * KLU gives the same figures as Sparse in less time.
-.options klu
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options klu gminfactor=3
 
 .control
 set numdgt=10

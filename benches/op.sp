@@ -50,7 +50,10 @@ cload vout 0 50p
 * warns of a singular matrix at the first iteration of each operating point, where
 * every device is still off, and gmin stepping then converges.
 * noinit keeps the node listing of the transient's start out of the log.
-.options klu noinit
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options klu noinit gminfactor=3
 
 .control
 save v(vout) v(vddl)

@@ -82,7 +82,10 @@ xdut vdd vddl 0 vref vout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel1
 cl vout 0 50p
 
 * KLU gives the same figures as Sparse in less time.
-.options klu
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options klu gminfactor=3
 
 .control
 save v(vout)

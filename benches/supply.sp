@@ -13,7 +13,10 @@ cref vref_in 0 10p
 .include static.inc
 
 * KLU gives the same figures as Sparse in less time.
-.options klu
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options klu gminfactor=3
 
 .control
 tran 50n 10u

@@ -49,7 +49,10 @@ cload vout 0 50p
 * KLU: at all four corners the ranges, steps and smallest half step lie within 0.01 mV
 * of the release run's figures on Sparse. Its operating point at typical once fell back
 * to a transient that failed; it converges by gmin stepping now.
-.options klu
+* gminfactor 3: gmin stepping in steps of 3 instead of 10. Under KLU, which has no
+* absolute pivot tolerance, steps of 10 left one deck or another with no operating
+* point after small netlist changes.
+.options klu gminfactor=3
 
 .control
 save v(vout)

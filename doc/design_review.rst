@@ -296,7 +296,10 @@ documents, with runs at one corner each. Rows marked open are listed in
        pull holds the DAC node at VSS, because with no tap selected (the
        logic's outputs at the operating point, or VDDL down) the string and
        tree floated, and reset parks the string at code 0 so that the pull
-       draws nothing from VREF.
+       draws nothing from VREF. The trim DAC has its own enable and parks
+       its diodes and bit nodes while disabled. The decks on KLU step gmin by
+       a factor of 3, because KLU's operating points moved with the matrix
+       order.
      - own rows ``op_agreement`` and ``op_powered_down``, op bench with the
        transient fallback switched off, four corners
    * - B3

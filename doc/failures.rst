@@ -87,6 +87,26 @@ Calibration operating points failed under KLU
    highest VOUT 1.218 to 1.232 V, about 255 to 310 CPU seconds each. The trim
    deck's operating point converges under KLU at all four corners too.
 
+Operating points lost after small netlist changes
+   The CI run of d136623 lost three operating points that had converged
+   before: the dnl deck and the model's held deck at typical (powered up,
+   singular on the buffer's xn2) and the op bench at slow_hot (powered down,
+   singular on the trim DAC's switch xsn0). Only the DAC node's pull and the
+   netlist order had changed. A later run found the channel's operating point
+   lost when wire capacitors were listed ahead of the blocks, with the same
+   equations. KLU has no absolute pivot tolerance (SuiteSparse issue
+   "Addition of Absolute Pivot Tolerance for ngspice"), so which operating
+   point fails moves with the order of the matrix. Two changes fix it. The
+   trim DAC has an enable of its own now, and while disabled it parks its
+   diode nodes and every bit node at a rail (0.3/2 switches), where they had
+   only leakage. The decks on KLU step gmin by a factor of 3 instead of 10
+   (gminfactor=3). An operating-point check of 61 runs taken from the CI
+   decks (op, dnl, settle, channel, trim at four corners, supply, the
+   model's held deck, 32 calibration samples) then found 60 by dynamic gmin
+   stepping and calibration sample 4 at fast_hot through the transient
+   fallback, which finished. With the trim DAC change alone, five needed the
+   fallback and one of them failed (calibration sample 1 at typical).
+
 Offset samples stopped at a strobe edge
    In the CI run without rshunt, typical mismatch samples 5 and 6 of the
    offset bench stopped at 7.001 us, 1 ns into a strobe edge, with a time

@@ -164,7 +164,7 @@ def buffer_deck(header, netlist):
     body = ["vvdd vdd 0 {vdd}", "vhigh high 0 {vdd}", "vlow low 0 0",
             f"vdac dac 0 {code_volts(NOISE_CODE):.9g} ac 1",
             "xbias vdd 0 high ibuf itrim vdd bias",
-            f"xtrim vdd 0 itrim {true} {complement} trimp trimn trim_dac",
+            f"xtrim vdd 0 high itrim {true} {complement} trimp trimn trim_dac",
             "xbuf vdd 0 dac fb vout high ibuf trimp trimn buffer",
             "xfb vout fb 0 feedback",
             "cload vout 0 50p"]
@@ -226,7 +226,8 @@ def held_deck(codes, header, netlist, channel):
         body += input_source(f"sel{segment}", [code // STEPS == segment for code in codes], plan)
     for bit in range(FINE_BITS):
         body += input_source(f"fine{bit}", [(code % STEPS) >> bit & 1 for code in codes], plan)
-    body += [f".include {path}" for path in channel] + [".options klu"]
+    # gmin steps of 3, as in the whole-channel benches, for KLU
+    body += [f".include {path}" for path in channel] + [".options klu gminfactor=3"]
 
     # read each code at the end of its hold
     control = ["set numdgt=10", "save v(vout)", f"tran 0.5u {plan[-1][1]:.9g} 0 2u"]

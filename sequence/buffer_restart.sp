@@ -33,7 +33,7 @@ rtb6 0 tb6 1k
 rcmp vdd icmp 100k
 
 xbias vdd 0 enh ibuf itrim icmp bias
-xtrim vdd 0 itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
+xtrim vdd 0 enh itrim t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimp trimn trim_dac
 xbuf vdd 0 dac fb out enh ibuf trimp trimn buffer
 xfb out fb 0 feedback
 

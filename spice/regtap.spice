@@ -115,7 +115,7 @@ xbuf vdd vss dac fb vout enh ibuf trimp trimn buffer
 xfb vout fb vss feedback
 
 * offset trim
-xtrim vdd vss itrim trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 trimhb1 trimhb2 trimhb3 trimhb4 trimhb5 trimhb6 trimp trimn trim_dac
+xtrim vdd vss enh itrim trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 trimhb1 trimhb2 trimhb3 trimhb4 trimhb5 trimhb6 trimp trimn trim_dac
 
 * comparator and bias
 xcmp vdd vddl vss vout vref swaph swaphb clkh cmpenh icmp cmpout comparator

@@ -3,13 +3,14 @@
 * pin        dir     function
 * vdd        supply  3.0 to 3.6 V
 * vss        supply  ground
+* enh        in      enable, VDD level, high runs the trim DAC
 * ibias      in      5 uA reference current, drawn by the bias block
 * trimh0-6   in      trim code, VDD level, a high bit steers into trimp
 * trimhb0-6  in      complement of trimh0-6
 * trimp      out     trim current into the buffer's folded node
 * trimn      out     trim current into the buffer's folded node
 
-.subckt trim_dac vdd vss ibias trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 trimhb1 trimhb2 trimhb3 trimhb4 trimhb5 trimhb6 trimp trimn
+.subckt trim_dac vdd vss enh ibias trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 trimhb1 trimhb2 trimhb3 trimhb4 trimhb5 trimhb6 trimp trimn
 
 * divide the 5 uA input by 16
 * The units copy the bias current, as the buffer's input pair does, so the step follows the pair's gm.
@@ -50,5 +51,23 @@ xsp5 trimp trimhb5 bit5 vdd sg13_hv_pmos w=1u l=0.5u
 xsn5 trimn trimh5 bit5 vdd sg13_hv_pmos w=1u l=0.5u
 xsp6 trimp trimhb6 bit6 vdd sg13_hv_pmos w=1u l=0.5u
 xsn6 trimn trimh6 bit6 vdd sg13_hv_pmos w=1u l=0.5u
+
+* enable inverter
+xenp enb enh vdd vdd sg13_hv_pmos w=1u l=0.5u
+xenn enb enh vss vss sg13_hv_nmos w=1u l=0.5u
+
+* park the references and the bits while disabled
+* With no reference current the two diodes and the bit nodes had only leakage to hold
+* them, and KLU found the powered-down operating point singular on the bit switches.
+* 0.3/2: about 10 pA off at fast_hot, 0.2 % of a 5 nA half unit, as on the folded nodes
+xoffdiode ndiode enb vss vss sg13_hv_nmos w=0.3u l=2u
+xoffunit unitref enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit0 bit0 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit1 bit1 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit2 bit2 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit3 bit3 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit4 bit4 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit5 bit5 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
+xoffbit6 bit6 enh vdd vdd sg13_hv_pmos w=0.3u l=2u
 
 .ends trim_dac

@@ -234,7 +234,7 @@ def test_held_deck_steps_the_codes():
     assert lines[:3] == ["* regtap held codes for the model", ".include /run/header.spice",
                          ".include /run/cells.spice"]
     assert lines.index(".param trim=64 cmpen=0") < lines.index(".include /project/benches/static.inc")
-    assert ".options klu" in lines and "vref vref 0 1.2" in lines and "cref vref_in 0 10p" in lines
+    assert ".options klu gminfactor=3" in lines and "vref vref 0 1.2" in lines and "cref vref_in 0 10p" in lines
     assert "rref vref vref_in 10" in lines and not any(line.startswith(".param vdd") for line in lines)
 
     # each input through 1 kohm, with 5 ns edges
