@@ -1,9 +1,9 @@
-regtap operating point, powered down and up
+regtap operating point, powered down and up, and supply rejection
 .param vdd=3.3 vddl=1.2 code=512 trim=64
 
 * supplies and bench reference, decoupled with 10 pF at the pin
-vvdd vdd 0 {vdd}
-vvddl vddl 0 {vddl}
+vvdd vdd 0 dc {vdd} ac 0 sin({vdd} 0 100k)
+vvddl vddl 0 dc {vddl} ac 0
 vref vref 0 1.2
 rref vref vref_in 10
 cref vref_in 0 10p
@@ -56,7 +56,7 @@ cload vout 0 50p
 .options klu noinit gminfactor=3
 
 .control
-save v(vout) v(vddl)
+save v(vout) v(vddl) v(vdd)
 let down_ok = 0
 let tran_ok = 0
 let up_ok = 0
@@ -102,6 +102,37 @@ let vout_tran = tran1.vout_tran
 let vout_down_mv = tran1.vout_down_mv
 let op_error_lsb = abs(vout_op - vout_tran) / lsb
 print vout_op vout_tran vout_down_mv op_error_lsb
+let vdd_dc = v(vdd)
+
+* rejection from VDD and from VDDL at code 528
+echo "op: code 528, rejection from VDD and VDDL"
+let fine_high = tran1.logic_one
+alter vfine4 dc = $&fine_high
+alter vvdd acmag = 1
+ac dec 10 100 1meg
+let vdd_rejection = -db(v(vout))
+meas ac rejection_1khz_db find vdd_rejection at=1e3
+meas ac rejection_100khz_db find vdd_rejection at=1e5
+alter vvdd acmag = 0
+alter vvddl acmag = 1
+ac dec 10 100 1meg
+let vddl_rejection = -db(v(vout))
+meas ac vddl_rejection_1khz_db find vddl_rejection at=1e3
+meas ac vddl_rejection_100khz_db find vddl_rejection at=1e5
+alter vvddl acmag = 0
+
+* VOUT ripple with 100 mV peak to peak of 100 kHz on VDD
+echo "op: code 528, 100 mV of 100 kHz on VDD"
+let vdd_dc = op1.vdd_dc
+alter @vvdd[sin] = [ $&vdd_dc 0.05 100k ]
+tran 20n 30u
+meas tran vout_pp pp v(vout) from=10u to=30u
+let ripple_mv = vout_pp * 1000
+let rejection_1khz_db = ac1.rejection_1khz_db
+let rejection_100khz_db = ac1.rejection_100khz_db
+let vddl_rejection_1khz_db = ac2.vddl_rejection_1khz_db
+let vddl_rejection_100khz_db = ac2.vddl_rejection_100khz_db
+print rejection_1khz_db rejection_100khz_db vddl_rejection_1khz_db vddl_rejection_100khz_db ripple_mv
 rusage all
 .endc
 

@@ -25,13 +25,19 @@ rclampb clampb_src clampb 1k
 xls0 vdd vddl 0 in0 clamp clampb out0 outb0 level_shifter
 xls1 vdd vddl 0 in1 clamp clampb out1 level_shifter_single
 
-* load each output with a tap switch gate and its wiring, estimated 20 fF
-xload0 0 out0 0 0 sg13_hv_nmos w=8u l=0.45u
-xloadb0 0 outb0 0 0 sg13_hv_nmos w=8u l=0.45u
-xload1 0 out1 0 0 sg13_hv_nmos w=8u l=0.45u
-cw0 out0 0 20f
-cwb0 outb0 0 20f
-cw1 out1 0 20f
+* load out0 and outb0 as FINE0 and its complement
+* Each drives 16 tree gates of 2/0.45. The wire is finehb0's 40.6 fF from the extracted
+* string, the larger of the pair, with the Metal3 line of about 90 um along the tree.
+xload0 0 out0 0 0 sg13_hv_nmos w=2u l=0.45u m=16
+xloadb0 0 outb0 0 0 sg13_hv_nmos w=2u l=0.45u m=16
+cw0 out0 0 41f
+cwb0 outb0 0 41f
+
+* load out1 as a SEL
+* It drives both 8/0.45 gates of a coarse tap-switch pair. The wire is selh0's 4.7 fF
+* from the extracted string plus the 20 fF route estimated in the channel.
+xload1 0 out1 0 0 sg13_hv_nmos w=8u l=0.45u m=2
+cw1 out1 0 25f
 
 .tran 1n 5u
 

@@ -101,10 +101,15 @@ xstring vref_in 0
 + fineh0 fineh1 fineh2 fineh3 fineh4 finehb0 finehb1 finehb2 finehb3 finehb4
 + dac string_dac
 
-* The buffer input is modelled as the gate capacitance of its PMOS input
-* pair, about 0.5 pF, in parallel with 1 Gohm of leakage.
-cin dac 0 0.5p
-rin dac 0 1g
+* load the DAC node as the buffer does while enabled
+* The input gate is xinp, 100/1 in 4 fingers. Its source, drain and well sit at VDD here,
+* which inverts it fully and gives the largest capacitance it can show. The off 0.3/2
+* power-down pull (xoffinp) is the only DC path, and its leakage is kept.
+vsup vdd 0 {vdd}
+xinp vdd dac vdd vdd sg13_hv_pmos w=100u l=1u ng=4
+xoffinp dac 0 0 0 sg13_hv_nmos w=0.3u l=2u
+* estimated route to the buffer, 33 fF as in the channel
+cw_dac dac 0 33f
 
 * The default tolerance is about 1 LSB, so DC linearity needs tighter ones.
 * KLU makes this sweep about three times faster than Sparse, with the same result.

@@ -312,9 +312,14 @@ documents, with runs at one corner each. Rows marked open are listed in
      - The rejection from VDD falls to 21 dB at 100 kHz at typical and
        18 dB at slow_cold, as the loop gain falls.
      - high
-     - Open: the compensation moves off VDD-referred nodes, and every path
-       from VDD is found and cut.
-     - rejection rows at 1 kHz and 100 kHz, still to be built
+     - Both Miller capacitors return to the folded node trimn, the bias
+       block's core device and output sinks are cascoded, and the fine
+       shifters run from vtree, VDD filtered through 2 Mohm and 10 pF
+       (``doc/failures.rst``, supply rejection 21 dB at 100 kHz).
+     - own rows ``supply_rejection_1khz`` (at least 60 dB) and
+       ``supply_rejection_100khz`` (at least 40 dB) at four corners from
+       ``.ac`` in the op bench at code 528; the rejection from VDDL and the
+       ripple with 100 mV of 100 kHz on VDD as stretch rows beside them
    * - B5
      - ``make test`` failed on a fresh clone with no pytest, and CI tested
        under a Python of its own.
@@ -342,7 +347,60 @@ documents, with runs at one corner each. Rows marked open are listed in
      - Bench loads are lighter than the circuit's, and only SEL has an
        estimated wire load.
      - low
-     - Open: loads from the fan-out and the drawn string, estimated wire
-       loads on DAC, TRIMP, TRIMN, the comparator's VOUT wire and the bias
-       lines.
-     - shifter, string and channel benches, still to be changed
+     - Loads from the fan-out and the drawn string's extraction in the
+       shifter and string benches, and estimated Metal3 wiring on DAC,
+       TRIMP, TRIMN, the comparator's VOUT wire and the bias lines in the
+       channel.
+     - shifter bench at four corners, shifter_corner, string bench at
+       typical and channel bench at typical, each run once on the change
+
+Review of the plan for supply rejection and power-down
+------------------------------------------------------
+
+The plan for the numerics, the supply rejection and the power-down was read
+against the built design before the work began. Rows marked open are listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - A string switch at the top of the coarse string, gated from VDD with
+       its source at 1.2 V, would put VDD on the reference at about -60 dB.
+     - high
+     - Open: the power-down switch is not built yet.
+     - rejection rows with the switch in, still to be run
+   * - Q2
+     - Miller capacitor xcc1 returned to pb, which follows VDD, which alone
+       held the rejection near 27 dB at 100 kHz.
+     - high
+     - Both Miller capacitors return to trimn. The loop was run again at
+       10 to 200 pF and the three output levels at four corners, and the
+       settle bench at slow_cold.
+     - ``supply_rejection_1khz`` and ``supply_rejection_100khz``; loop and
+       settle rows
+   * - Q3
+     - The cost table did not close, and new rows would add decks.
+     - high
+     - The rejection rows come from the op bench's operating point, with no
+       deck of their own. The sign-off still exceeds its budget (open).
+     - CPU lines of ``.ci/run``, ``signoff_cost`` in ``signoff/pending``
+   * - Q4
+     - Gating the whole supply monitor with EN breaks CLAMP, and the SUPOK
+       delay capacitor is reset only by CLAMP.
+     - high
+     - Open: part of the power-down work.
+     - power-down current row and ``make sequence``, still to be built
+   * - Q5
+     - A headroom row at code 0 fails by construction, since the output NMOS
+       has no Vds there.
+     - medium
+     - Open: the headroom figure is held at codes 32, 528 and 1023 and the
+       output devices' region only printed, once it is built.
+     - op bench, ``headroom`` in ``signoff/pending``

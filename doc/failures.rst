@@ -106,6 +106,12 @@ Operating points lost after small netlist changes
    stepping and calibration sample 4 at fast_hot through the transient
    fallback, which finished. With the trim DAC change alone, five needed the
    fallback and one of them failed (calibration sample 1 at typical).
+   After the supply-rejection changes the same check found 56 by gmin
+   stepping and five through the fallback, all of which finished. Power-down
+   pulls on the bias block's four cascode sources (pgc, cbuf, ctrim, ccmp),
+   which only leakage holds while the bias is disabled, then lost the op
+   bench's operating point at slow_hot and that of calibration sample 1 at
+   slow_cold, so they were left out and those nodes stay listed.
 
 Offset samples stopped at a strobe edge
    In the CI run without rshunt, typical mismatch samples 5 and 6 of the
@@ -226,6 +232,19 @@ Measures that read zero
    failing. The held-code benches (dnl, trim) use ``find ... at=`` at the end
    of each hold.
 
+Bench loads lighter than the circuit
+   The shifter bench loaded SEL with one 8/0.45 gate and 20 fF, where a SEL
+   drives both gates of a tap-switch pair and FINE0 sixteen 2/0.45 tree
+   gates, and the string bench put 1 Gohm from the DAC node to ground, which
+   no circuit has. The shifter bench now loads its outputs as FINE0 and a
+   SEL, with the extracted wiring of the string, and the string bench loads
+   the DAC node with the buffer's input gate and its power-down pull. The
+   channel carries estimated Metal3 wiring on DAC, TRIMP, TRIMN, the VOUT
+   wire to the comparator and the three bias lines. Listed ahead of the
+   blocks, those capacitors renumbered the nets, and under KLU the channel's
+   operating point at typical was lost with the same equations, so they
+   follow the instances.
+
 Trim sweep stalled on the DAC node
    A trim sweep of the buffer driven from a 300 kohm Thevenin source stopped
    with a time step too small on node dac at a trim edge, with and without
@@ -265,6 +284,41 @@ Slew too low for the bandwidth
    23 pF of compensation and the slew rate was 0.43 V/us. An 11 kohm rhigh
    resistor in each source lowers gm1 to about 50 uS, so 2 x 1.7 pF serve and
    the slew rate is 2.25 V/us or more.
+
+Supply rejection 21 dB at 100 kHz
+   With VDD as the AC source at code 528 the channel passed VDD to VOUT at
+   61 dB down at 1 kHz and 21 dB at 100 kHz (typical), 58 and 18 dB at
+   slow_cold, falling with the loop gain. A block deck (bias, trim DAC at
+   code 64, buffer, feedback, the DAC node fed through 300 kohm, 50 pF) and a
+   whole-channel deck with the schematic string found three paths, each
+   opened in turn:
+
+   - Miller capacitor xcc1 returned to pb, which follows VDD, so the loop had
+     to cancel jwCc1 vdd through the input pair. Both Miller capacitors now
+     return to the folded node trimn, whose sink is referred to VSS (block
+     deck at slow_cold: 79.0 / 34.1 dB at 1 / 100 kHz, from 61.4 / 21.5).
+     Returning xcc1 to trimp instead gave -25 deg of phase margin, because
+     its current reaches gp through the mirror with the wrong sign.
+   - The bias block's output currents followed VDD at 100 kHz. The core's
+     gate line pg lagged VDD through the drain capacitance of the 400/2
+     device xn2, and the three output sinks sat one PMOS diode below VDD. A
+     capacitor from pg to VDD or from g1 to VSS changed nothing. xn2 and the
+     sinks are now cascoded from vcas, a PMOS copy of the core current into
+     a 1/4 diode (about 1.05 V), and the sinks went from 100/2 to 120/2 and
+     the core resistor from 108 to 105 um to restore 5.3 uA at typical
+     (block deck at slow_cold: 96.6 / 54.2 dB).
+   - The fine tree's on switches couple their gates, which sat on VDD, into
+     the DAC node, ahead of the loop (whole channel at slow_cold with the two
+     fixes above: 66.7 / 26.8 dB). The fine shifters now run from vtree, VDD
+     through 2 Mohm with 10 pF to VSS and a PMOS diode that holds vtree
+     within a threshold of VDD when the code toggles often (67.0 / 54.0 dB
+     at slow_cold, 73.1 / 51.3 dB at fast_hot). With 1 Mohm in place of
+     2 Mohm the whole-channel operating point did not converge on Sparse, so
+     that value was not pursued.
+
+   The op bench now prints the rejection from VDD and VDDL at code 528 and
+   the ripple at VOUT with 100 mV peak to peak of 100 kHz on VDD, with rows
+   on the first two.
 
 Trim step moved 1.75x over the corners
    The step ran from 1.29 to 2.27 mV, because the pair current and the unit

@@ -32,7 +32,7 @@ xpa nodea nodeb vdd vdd sg13_hv_pmos w=0.3u l=4u
 xpb nodeb nodea vdd vdd sg13_hv_pmos w=0.3u l=4u
 
 * buffer the outputs
-* 2/0.4 and 1/0.45: a tap switch gate and 20 fF of wiring in about 2 ns
+* 2/0.4 and 1/0.45: a tap-switch pair, or sixteen tree gates, with their wiring
 xpo out nodea vdd vdd sg13_hv_pmos w=2u l=0.4u
 xno out nodea vss vss sg13_hv_nmos w=1u l=0.45u
 xpob outb nodeb vdd vdd sg13_hv_pmos w=2u l=0.4u

@@ -58,11 +58,14 @@ xls_clk vdd vddl vss cmpclk clamp clampb clkh level_shifter_single
 xls_cmpen vdd vddl vss cmpen clamp clampb cmpenh level_shifter_single
 
 * level shifters with both outputs
-xls_fine0 vdd vddl vss fine0 clamp clampb fineh0 finehb0 level_shifter
-xls_fine1 vdd vddl vss fine1 clamp clampb fineh1 finehb1 level_shifter
-xls_fine2 vdd vddl vss fine2 clamp clampb fineh2 finehb2 level_shifter
-xls_fine3 vdd vddl vss fine3 clamp clampb fineh3 finehb3 level_shifter
-xls_fine4 vdd vddl vss fine4 clamp clampb fineh4 finehb4 level_shifter
+* The fine shifters run from vtree, a filtered copy of VDD. Each on switch of the tree
+* couples its gate to the DAC node, so tree gates on VDD put 100 kHz ripple straight
+* on the reference, ahead of the loop.
+xls_fine0 vtree vddl vss fine0 clamp clampb fineh0 finehb0 level_shifter
+xls_fine1 vtree vddl vss fine1 clamp clampb fineh1 finehb1 level_shifter
+xls_fine2 vtree vddl vss fine2 clamp clampb fineh2 finehb2 level_shifter
+xls_fine3 vtree vddl vss fine3 clamp clampb fineh3 finehb3 level_shifter
+xls_fine4 vtree vddl vss fine4 clamp clampb fineh4 finehb4 level_shifter
 xls_trim0 vdd vddl vss trim0 clamp clampb trimh0 trimhb0 level_shifter
 xls_trim1 vdd vddl vss trim1 clamp clampb trimh1 trimhb1 level_shifter
 xls_trim2 vdd vddl vss trim2 clamp clampb trimh2 trimhb2 level_shifter
@@ -117,8 +120,36 @@ xfb vout fb vss feedback
 * offset trim
 xtrim vdd vss enh itrim trimh0 trimh1 trimh2 trimh3 trimh4 trimh5 trimh6 trimhb0 trimhb1 trimhb2 trimhb3 trimhb4 trimhb5 trimhb6 trimp trimn trim_dac
 
+* tree gate supply
+* 2 Mohm and 10 pF: a pole near 8 kHz
+* The diode holds vtree within a threshold of VDD when the code toggles faster than
+* the resistor can recharge the capacitor.
+xrtree vdd vtree vss rhigh w=0.5u l=733u
+xctree vtree vss cap_cmim w=82u l=82u
+xdtree vtree vtree vdd vdd sg13_hv_pmos w=2u l=1u
+
 * comparator and bias
 xcmp vdd vddl vss vout vref swaph swaphb clkh cmpenh icmp cmpout comparator
 xbias vdd vss enh ibuf itrim icmp bias
+
+* estimated wiring on the analog nets
+* Keep these lines after the instances. Placed earlier they renumber the nets, and under
+* KLU the channel's operating point then failed at typical, though its equations are the same.
+* Metal3 at 0.183 fF/um, the LAYERS_RC value in the kit's libs.tech/librelane/config.tcl.
+* Lengths are scaled from the drawn string, 178.75 x 73.10 um, as the other blocks are not drawn.
+* DAC, from the string's tap channel to the buffer input: 180 um, the string's long side
+cw_dac dac vss 33f
+* TRIMP, from the trim DAC beside the buffer: 90 um
+cw_trimp trimp vss 17f
+* TRIMN, from the trim DAC beside the buffer: 90 um
+cw_trimn trimn vss 17f
+* VOUT, from the buffer output to the comparator input: 180 um
+cw_vcmp vout vss 33f
+* ibuf, from the bias block to the buffer: 250 um, the string's long side and height
+cw_ibuf ibuf vss 46f
+* itrim, from the bias block to the trim DAC: 250 um
+cw_itrim itrim vss 46f
+* icmp, from the bias block to the comparator: 250 um
+cw_icmp icmp vss 46f
 
 .ends regtap

@@ -84,7 +84,7 @@ for VOUT powered down.
 | Supply plus reference current | `signoff sim signoff/regtap.toml supply --corner typical` | 1 | 0.4 |
 | Bias start-up | `signoff sim signoff/regtap.toml startup --corner typical,slow_cold,fast_hot,slow_hot` | 8 | 0.4 |
 | Bias start-up at VDD 3.6 V, VDDL 1.32 V | `signoff sim signoff/regtap.toml startup --corner slow_cold` | 2 | 0.4 |
-| Operating point against a power-up transient | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.4 |
+| Operating point against a power-up transient, rejection from VDD and VDDL, ripple with 100 mV of 100 kHz on VDD | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.4 |
 | Trim range, search step, smallest half step | `signoff sim signoff/regtap.toml trim --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.7 (more on Sparse) |
 | Comparator offset | `signoff sim signoff/regtap.toml offset --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 0.5 |
 | Comparator decision time and input noise | `signoff sim signoff/regtap.toml comparator --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.35 |
