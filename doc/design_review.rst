@@ -312,7 +312,8 @@ documents, with runs at one corner each. Rows marked open are listed in
      - The rejection from VDD falls to 21 dB at 100 kHz at typical and
        18 dB at slow_cold, as the loop gain falls.
      - high
-     - Both Miller capacitors return to the folded node trimn, the bias
+     - The Miller capacitor on pb shrinks from 1.7 to 0.1 pF and the one on
+       the folded node trimn grows to 3.0 pF, the bias
        block's core device and output sinks are cascoded, and the fine
        shifters run from vtree, VDD filtered through 2 Mohm and 10 pF
        (``doc/failures.rst``, supply rejection 21 dB at 100 kHz).
@@ -377,12 +378,12 @@ in ``signoff/pending``.
      - Open: the power-down switch is not built yet.
      - rejection rows with the switch in, still to be run
    * - Q2
-     - Miller capacitor xcc1 returned to pb, which follows VDD, which alone
-       held the rejection near 27 dB at 100 kHz.
+     - Miller capacitor xcc1 (1.7 pF) returned to pb, which follows VDD, and
+       that alone held the rejection near 27 dB at 100 kHz.
      - high
-     - Both Miller capacitors return to trimn. The loop was run again at
-       10 to 200 pF and the three output levels at four corners, and the
-       settle bench at slow_cold.
+     - 0.1 pF stays on pb, where none let VOUT overshoot to 1.55 V at
+       power-up, and 3.0 pF goes to trimn. The loop was run again at 10 to
+       200 pF and the three output levels at four corners.
      - ``supply_rejection_1khz`` and ``supply_rejection_100khz``; loop and
        settle rows
    * - Q3

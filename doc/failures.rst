@@ -293,12 +293,14 @@ Supply rejection 21 dB at 100 kHz
    whole-channel deck with the schematic string found three paths, each
    opened in turn:
 
-   - Miller capacitor xcc1 returned to pb, which follows VDD, so the loop had
-     to cancel jwCc1 vdd through the input pair. Both Miller capacitors now
-     return to the folded node trimn, whose sink is referred to VSS (block
-     deck at slow_cold: 79.0 / 34.1 dB at 1 / 100 kHz, from 61.4 / 21.5).
-     Returning xcc1 to trimp instead gave -25 deg of phase margin, because
-     its current reaches gp through the mirror with the wrong sign.
+   - Miller capacitor xcc1 (1.7 pF) returned to pb, which follows VDD, so the
+     loop had to cancel jwCc1 vdd through the input pair. With both Miller
+     capacitors on the folded node trimn, whose sink is referred to VSS, the
+     block deck gave 79.0 / 34.1 dB at 1 / 100 kHz at slow_cold, from
+     61.4 / 21.5. Returning xcc1 to trimp instead gave -25 deg of phase
+     margin, because its current reaches gp through the mirror with the wrong
+     sign. The compensation that stays is 0.1 pF on pb and 3.0 pF on trimn
+     (next entry).
    - The bias block's output currents followed VDD at 100 kHz. The core's
      gate line pg lagged VDD through the drain capacitance of the 400/2
      device xn2, and the three output sinks sat one PMOS diode below VDD. A
@@ -316,9 +318,51 @@ Supply rejection 21 dB at 100 kHz
      2 Mohm the whole-channel operating point did not converge on Sparse, so
      that value was not pursued.
 
-   The op bench now prints the rejection from VDD and VDDL at code 528 and
-   the ripple at VOUT with 100 mV peak to peak of 100 kHz on VDD, with rows
-   on the first two.
+   With the compensation that stays (next entry) the whole-channel deck
+   gives 66.2 / 43.7 dB at slow_cold. The op bench now prints the rejection
+   from VDD and VDDL at code 528 and the ripple at VOUT with 100 mV peak to
+   peak of 100 kHz on VDD, with rows on the first two.
+
+Power-up overshoot with no Miller capacitor on pb
+   With both Miller capacitors on trimn the CI run of a3c129d failed
+   calibration_overshoot and channel_overshoot: VOUT reached 1.548 V at
+   slow_hot (calibration sample 6) and 1.502 V in the channel bench at
+   slow_hot, against 1.25 V. When the output hold released, gp had no fast
+   feedback from VOUT, fell to 1.6 V, and VOUT rose by 1.5 V in 100 ns. The
+   run of the same sample with xcc1 back on pb peaked at 1.200 V, and the
+   bias cascodes and the filtered tree supply made no difference (1.496 and
+   1.548 V with either removed). Three ways were tried on that sample, with
+   the rejection from the whole-channel deck (schematic string) at slow_cold:
+
+   - A capacitor from gp to VDD of 1, 2 or 5 pF: 1.206, 1.214 and 1.340 V,
+     55.5 dB at 100 kHz with 2 pF, but a phase margin of 42 deg at fast_hot
+     with 200 pF and VOUT at 0.075 V.
+   - A plain Miller capacitor from VOUT to gp of 0.3 or 0.9 pF beside the
+     two on trimn: 1.202 and 1.204 V, but 35.9 and 27.3 dB at 100 kHz.
+   - A small xcc1 on pb with a larger xcc2 on trimn: 0.4 pF with 1.7 pF gave
+     1.260 V and 33.0 dB. With 3.0 pF on trimn, 0.21, 0.15 and 0.1 pF on pb
+     gave 38.3, 40.8 and 43.7 dB at 100 kHz and 1.200 V (samples 3 and 6 at
+     slow_hot, 8 at fast_hot). With 0.1 pF the smallest phase margin over
+     the loop bench's 36 cases is 56.0 deg (fast_hot, 200 pF, VOUT
+     0.075 V), so 0.1 pF and 3.0 pF were kept.
+
+Folded cascode at the edge of saturation when hot
+   A scratch deck that reads vds and vdss (the PSP instances' Vdsat) of the
+   input pair, the folded cascode, the floating source and the class-AB
+   control at codes 32, 528 and 1023 found 8 mV of Vds - Vdsat on the PMOS
+   cascode xp6 at fast_hot and code 32, and 20 mV on the NMOS sinks at
+   slow_hot (schematic buffer with the extracted string, before the
+   supply-rejection changes). xp4 and xp6 share the output PMOS's Vsg,
+   0.55 V there, and the fixed drop across xrpc set xp4's Vds. A first cut
+   made the PMOS mirror and cascodes 4x wider, matched xpcd to xp6's current
+   density and shortened xrpc to 88 um, which gives the PMOS half 104 mV or
+   more at every corner. The sinks' Vdsat of 0.3 V is set by the nbias
+   diode's current density, so at fast_hot and code 32 the sinks and the
+   input pair share about 112 mV; lengthening xrnc to 112 um left 39 mV on
+   the pair (fast_hot) and 48 mV on the sinks (slow_hot). Wider xn3 and xn4,
+   and xrnc at 101 um, each lost an operating point under KLU (op bench,
+   settle bench). The cut was not merged and the row stays open: a full fix
+   needs the nbias mirror at about a quarter of its current density.
 
 Trim step moved 1.75x over the corners
    The step ran from 1.29 to 2.27 mV, because the pair current and the unit

@@ -90,11 +90,13 @@ xpo out gp vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8
 xno out gn vss vss sg13_hv_nmos w=32u l=0.5u ng=4
 
 * cascode Miller compensation
-* 34/34, 1.7 pF each: unity loop gain above 0.5 MHz at slow_cold, phase margin above 60 deg to 200 pF
-* Both return to trimn, whose sink is referred to VSS. On pb, which follows VDD,
-* xcc1 passed VDD to VOUT at about 2 w Cc / gm1 and held the rejection at 100 kHz near 25 dB.
-xcc1 out trimn cap_cmim w=34u l=34u
-xcc2 out trimn cap_cmim w=34u l=34u
+* 45/45, 3.0 pF on trimn, whose sink is referred to VSS: unity loop gain above 0.5 MHz at
+* slow_cold, phase margin above 55 deg to 200 pF.
+* 8/8, 0.1 pF on pb, which follows VDD. With 1.7 pF there VDD reached VOUT at about
+* 2 w Cc / gm1, near 25 dB down at 100 kHz. With none, gp had no fast feedback when the
+* output hold released, and VOUT overshot to 1.55 V at slow_hot.
+xcc1 out pb cap_cmim w=8u l=8u
+xcc2 out trimn cap_cmim w=45u l=45u
 
 * power-down
 xoffb ibias enh vdd vdd sg13_hv_pmos w=1u l=0.5u
