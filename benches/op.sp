@@ -111,6 +111,7 @@ alter vfine4 dc = $&fine_high
 alter vvdd acmag = 1
 ac dec 10 100 1meg
 let vdd_rejection = -db(v(vout))
+wrdata rejection.txt vdd_rejection
 meas ac rejection_1khz_db find vdd_rejection at=1e3
 meas ac rejection_100khz_db find vdd_rejection at=1e5
 alter vvdd acmag = 0

@@ -252,6 +252,23 @@ it runs as RTL in the benches. The routed flow reports 8.67 uW at 1 MHz at
 the fast corner (1.32 V, -40 C), about 6.6 uA from VDDL there, and
 5.96 uW at the slow corner (1.08 V, 125 C). It gives no typical figure.
 
+Supply rejection
+----------------
+
+The buffer returns 3.0 pF of its Miller capacitance to the folded node
+trimn, whose sink is referred to VSS, and only 0.1 pF to pb, which follows
+VDD. The bias block cascodes its core and its output sinks, so its currents
+do not follow VDD, and the fine level shifters that drive the tree's gates
+run from vtree, VDD through 2 Mohm with 10 pF and a diode that holds vtree
+within a threshold of VDD. At code 528 with 50 pF the rejection from VDD is
+67.1 dB at 1 kHz and 43.8 dB at 100 kHz at its worst corner (slow_cold),
+and 100 mV peak to peak of 100 kHz on VDD leaves 0.65 mV peak to peak on
+VOUT there (op bench in the CI run of 5ad0390, schematic blocks with the
+extracted string). VDDL reaches VOUT only through the shifters, whose
+outputs swing to the VDD rails, and the rejection from it is above 180 dB.
+
+.. image:: plots/rejection.png
+
 Logic
 -----
 
@@ -297,13 +314,15 @@ mismatch draws, which is too long a record for the transistor benches.
 Curves
 ------
 
-The curves are drawn by ``scripts/plots.py`` (``make plots``) from the
-release run, the same run as the table.
+The curves are drawn by ``scripts/plots.py`` (``make plots``) from the CI
+run of 5ad0390, the same run as the table. The rejection curve comes from
+``signoff sim signoff/regtap.toml op`` at the four corners on the same
+netlists, since the op bench writes its curve only since then.
 
 .. figure:: plots/dnl.png
 
-   Boundary DNL at VOUT at slow_hot, the corner where it is worst (dnl
-   bench, schematic blocks with the extracted string).
+   Boundary DNL at VOUT at the corner where it is worst (dnl bench,
+   schematic blocks with the extracted string).
 
 .. figure:: plots/inl.png
 
@@ -338,8 +357,8 @@ release run, the same run as the table.
 Known limits
 ------------
 
-Every row of the specification is met in the release run, and
-``signoff run --release`` ends in ``SIGNOFF PASS`` on both configurations.
+Every row of the specification is met in the CI run of commit 5ad0390,
+which ends in ``SIGNOFF PASS`` on both configurations.
 The items below are still open and are listed in ``signoff/pending``, which
 CI prints after every run.
 
@@ -351,9 +370,15 @@ CI prints after every run.
   the sign-off does not run, the trim range is 27.6 mV up and 28.5 mV down
   against 30 mV. At two other crossed corners the dnl and comparator
   testbenches stop with a time step too small (``doc/crossed_corners.rst``).
-- The whole sign-off took 276.4 CPU minutes in the CI run of commit
-  b0a86c6, against its budget of 180, and more since the calibration and
-  trim decks went back to Sparse (``doc/signoff_cost.rst``).
-- Since the release run every node has a DC path with PWREN low and the
-  sign-off runs without rshunt. The figures in this datasheet are still the
+- The whole sign-off took 272.0 CPU minutes in the CI run of commit
+  5ad0390, against its budget of 180 (``doc/signoff_cost.rst``).
+- The headroom of the buffer's signal path is not yet held by a row. At
+  fast_hot and code 32 the PMOS cascode had 8 mV of Vds - Vdsat in a scratch
+  run before the supply-rejection changes (``doc/failures.rst``).
+- A few operating points of the channel's own benches converge only
+  through ngspice's transient fallback under KLU (``op_fallback``). The op
+  bench finds both operating points at every corner with the fallback off.
+- The table in `Electrical characteristics`_, the curves and the
+  supply-rejection section come from the CI run of 5ad0390 (see `Curves`_
+  for the rejection curve). The prose figures of the other sections are the
   release run's, except where another run is named.

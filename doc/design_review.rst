@@ -283,9 +283,10 @@ documents, with runs at one corner each. Rows marked open are listed in
        shifter's own row. The cause of the stops was not isolated in three
        recorded attempts (``doc/failures.rst``). With reltol 1e-3 the
        calibration deck stopped in 12 of its 32 samples, so no tolerance is
-       loosened. The CI run of b0a86c6 took 276.4 CPU minutes, and the
-       calibration and trim decks went back to Sparse after it, so the
-       sign-off stays over its budget (open).
+       loosened. On Sparse a slow_cold calibration sample took over an
+       hour, so the calibration and trim decks stay on KLU. The CI run of
+       5ad0390 took 272.0 CPU minutes, so the sign-off stays over its budget
+       (open).
      - CPU lines of ``.ci/run``, recorded in ``doc/signoff_cost.rst``
    * - B2
      - The channel's operating point converged only with 1 Tohm on every
@@ -320,7 +321,9 @@ documents, with runs at one corner each. Rows marked open are listed in
      - own rows ``supply_rejection_1khz`` (at least 60 dB) and
        ``supply_rejection_100khz`` (at least 40 dB) at four corners from
        ``.ac`` in the op bench at code 528; the rejection from VDDL and the
-       ripple with 100 mV of 100 kHz on VDD as stretch rows beside them
+       ripple with 100 mV of 100 kHz on VDD as stretch rows beside them;
+       fault ``compensation_on_pb`` (the 3.0 pF capacitor on pb) fails
+       ``supply_rejection_100khz`` at every corner (16.5 to 23.5 dB)
    * - B5
      - ``make test`` failed on a fresh clone with no pytest, and CI tested
        under a Python of its own.

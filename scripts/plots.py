@@ -170,6 +170,21 @@ def plot_loop(run, rows, out):
     save(figure, out / "loop.png")
 
 
+def plot_rejection(run, out):
+    figure, axis = pyplot().subplots(figsize=SIZE)
+    for corner in ("typical", "slow_cold", "fast_hot", "slow_hot"):
+        path = run_folder(run, "op", corner) / "rejection.txt"
+        frequency, decibels = read_columns(path, [0, 1])
+        axis.semilogx(frequency, decibels, linewidth=1, label=corner)
+    axis.axhline(60, color="grey", linewidth=0.5)
+    axis.axhline(40, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection from VDD (dB)")
+    axis.legend(fontsize=8)
+    axis.set_title("VDD to VOUT at code 528, 50 pF")
+    save(figure, out / "rejection.png")
+
+
 def plot_noise(run, rows, out):
     where = worst_where(rows, "output_noise")
     path = run_folder(run, "noise", where) / "noise_density.txt"
@@ -207,6 +222,7 @@ def main():
     plot_calibration(run, out)
     plot_step(run, rows, out)
     plot_loop(run, rows, out)
+    plot_rejection(run, out)
     plot_noise(run, rows, out)
     plot_layout(out)
 

@@ -71,25 +71,25 @@ recorded in `doc/signoff_cost.rst`, so a command takes about that many
 minutes times its runs. The operating-point command also prints the new row
 for VOUT powered down.
 
-| Results rows | Command | Runs | CPU minutes a run (CI run of b0a86c6, `doc/signoff_cost.rst`) |
+| Results rows | Command | Runs | CPU minutes a run (CI run of 5ad0390, `doc/signoff_cost.rst`) |
 |---|---|---|---|
-| Boundary DNL at VOUT | `signoff sim signoff/regtap.toml dnl --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 10.4 |
-| Boundary DNL of the drawn string alone | `signoff sim signoff/string_dac.toml string --corner typical,slow_cold,fast_hot,slow_hot --samples 4` | 16 | 0.4 |
-| Model against transistors, INL | `signoff sim signoff/regtap.toml model --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.8 |
-| Midscale error after and before calibration, highest VOUT from PWREN to ready | `signoff sim signoff/regtap.toml calibration --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 4.6 (about 8 on Sparse) |
-| Enable to calibrated, tracking error, full-scale error, highest VOUT from EN | `signoff sim signoff/regtap.toml channel --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 6.2 |
-| Step 480 to 544 and back | `signoff sim signoff/regtap.toml settle --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.7 |
-| Phase margin, 10 to 200 pF and at three VOUT levels | `signoff sim signoff/regtap.toml loop --corner typical,slow_cold,fast_hot,slow_hot` | 36 | 0.06 |
-| Output noise | `signoff sim signoff/regtap.toml noise --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 5.3 |
-| Supply plus reference current | `signoff sim signoff/regtap.toml supply --corner typical` | 1 | 0.4 |
-| Bias start-up | `signoff sim signoff/regtap.toml startup --corner typical,slow_cold,fast_hot,slow_hot` | 8 | 0.4 |
-| Bias start-up at VDD 3.6 V, VDDL 1.32 V | `signoff sim signoff/regtap.toml startup --corner slow_cold` | 2 | 0.4 |
-| Operating point against a power-up transient, rejection from VDD and VDDL, ripple with 100 mV of 100 kHz on VDD | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.4 |
-| Trim range, search step, smallest half step | `signoff sim signoff/regtap.toml trim --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.7 (more on Sparse) |
-| Comparator offset | `signoff sim signoff/regtap.toml offset --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 0.5 |
+| Boundary DNL at VOUT | `signoff sim signoff/regtap.toml dnl --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 7.8 |
+| Boundary DNL of the drawn string alone | `signoff sim signoff/string_dac.toml string --corner typical,slow_cold,fast_hot,slow_hot --samples 4` | 16 | 0.41 |
+| Model against transistors, INL | `signoff sim signoff/regtap.toml model --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 3.2 |
+| Midscale error after and before calibration, highest VOUT from PWREN to ready | `signoff sim signoff/regtap.toml calibration --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 5.2 |
+| Enable to calibrated, tracking error, full-scale error, highest VOUT from EN | `signoff sim signoff/regtap.toml channel --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 8.7 |
+| Step 480 to 544 and back | `signoff sim signoff/regtap.toml settle --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.5 |
+| Phase margin, 10 to 200 pF and at three VOUT levels | `signoff sim signoff/regtap.toml loop --corner typical,slow_cold,fast_hot,slow_hot` | 36 | 0.07 |
+| Output noise | `signoff sim signoff/regtap.toml noise --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 3.6 |
+| Supply plus reference current | `signoff sim signoff/regtap.toml supply --corner typical` | 1 | 0.40 |
+| Bias start-up | `signoff sim signoff/regtap.toml startup --corner typical,slow_cold,fast_hot,slow_hot` | 8 | 0.68 |
+| Bias start-up at VDD 3.6 V, VDDL 1.32 V | `signoff sim signoff/regtap.toml startup --corner slow_cold` | 2 | 0.68 |
+| Operating point against a power-up transient, rejection from VDD and VDDL, ripple with 100 mV of 100 kHz on VDD | `signoff sim signoff/regtap.toml op --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 2.8 |
+| Trim range, search step, smallest half step | `signoff sim signoff/regtap.toml trim --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 1.9 |
+| Comparator offset | `signoff sim signoff/regtap.toml offset --corner typical,slow_cold,fast_hot,slow_hot --samples 8` | 32 | 0.49 |
 | Comparator decision time and input noise | `signoff sim signoff/regtap.toml comparator --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.35 |
-| VDD-good and VDDL thresholds | `signoff sim signoff/regtap.toml monitor --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.8 |
-| Level shifter at mos_sf | `signoff sim signoff/regtap.toml shifter_corner --corner slow_cold --samples 4` | 4 | 0.08 |
+| VDD-good and VDDL thresholds | `signoff sim signoff/regtap.toml monitor --corner typical,slow_cold,fast_hot,slow_hot` | 4 | 0.72 |
+| Level shifter at mos_sf | `signoff sim signoff/regtap.toml shifter_corner --corner slow_cold --samples 4` | 4 | 0.05 |
 | Failed checks of the logic testbench, unknown output bits | `signoff sim signoff/regtap.toml logic` | 1 | 0.1 |
 | Setup and hold slack, violations after routing | `signoff sim signoff/regtap.toml flow` | 1 | 3.9 |
 
@@ -98,66 +98,45 @@ The drawn string's DRC, LVS and extraction come from
 
 ## Results
 
-The figures below come from the release run of 2026-12-21, that is
-`signoff run --release` on `signoff/regtap.toml` and `signoff/string_dac.toml`
-at commit d0303b0, at the typical, slow_cold, fast_hot and slow_hot corners.
-Every block is simulated from its schematic except string_dac, which every
-channel bench simulates from its extracted layout (C only). The drawn
-string's own row comes from the extracted layout alone, the model's rows from
-the model with its own transistor run, and the logic rows from the RTL in
-Icarus and the routed logic. Worst is the worst value over the corners, and
-over the mismatch samples where the row has them. `doc/datasheet.rst` gives
-the least, typical and greatest value of every row.
+The figures below come from the CI run of commit 5ad0390 on a clean clone
+with an empty HOME (2026-12-21), which ended in `SIGNOFF PASS` on both
+configurations. Every block is simulated from its schematic except
+string_dac, which every channel bench simulates from its extracted layout
+(C only). The model's rows come from the model with its own transistor run,
+and the logic rows from the RTL in Icarus and the routed logic. Worst is the
+worst value over the corners, and over the mismatch samples where the row
+has them. `doc/datasheet.rst` gives the least, typical and greatest value of
+every row from the same run.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Boundary DNL at VOUT, worst of 31 | <= 0.5 LSB | 0.089 LSB | slow_hot | dnl |
-| Boundary DNL of the drawn string alone, 4 samples | <= 0.5 LSB | 0.132 LSB | slow_hot | string (string_dac) |
-| Model against transistors, worst boundary DNL | <= 0.1 LSB | 0.015 LSB | slow_cold | model |
-| INL, codes 32 to 1023, 99.7th percentile of 1000 draws (stretch) | <= 1 LSB | 0.852 LSB | fast_hot | model |
-| Midscale error after calibration, 32 samples | <= 3 LSB | 0.370 LSB | fast_hot | calibration |
-| Midscale error before calibration, same samples | printed | -3.00 to 1.38 LSB | | calibration |
-| Highest VOUT from PWREN to ready, 32 samples | <= 1.25 V | 1.234 V | fast_hot | calibration |
-| Enable to calibrated, settled output | <= 60 us | 46.5 us | every corner | channel |
-| Tracking error at codes 32, 528, 1000 | <= 4 LSB | 0.42 LSB | typical | channel |
-| Full-scale error at code 1000 (stretch) | <= 0.5 % | 0.042 % | typical | channel |
-| Highest VOUT from EN to the end of calibration | <= 1.25 V | 1.228 V | fast_hot | channel |
-| Step 480 to 544 and back, to 0.5 LSB | <= 4 us | 1.21 us | slow_cold | settle |
-| Phase margin, 10 to 200 pF | >= 50 deg | 59.5 deg | fast_hot, 200 pF | loop |
-| Phase margin at VOUT 0.075, 1.2 and 2.4 V | >= 50 deg | 57.1 deg | fast_hot, 200 pF, 0.075 V | loop |
-| Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 76.4 uV | slow_cold | noise |
-| Supply plus reference current, code 1023 | <= 300 uA | 165.9 uA | typical only | supply |
-| Bias start-up | <= 10 us | 1.17 us | slow_hot | startup |
-| Bias start-up at VDD 3.6 V, VDDL 1.32 V | <= 10 us | 0.93 us | slow_cold | startup |
-| Operating point against a power-up transient | <= 0.5 LSB | 0.0021 LSB | slow_cold | op |
-| VOUT from the powered-down operating point (new row, see below) | within 10 mV of VSS | 0.0022 mV | fast_hot | op |
-| Trim range up and down from code 64 | >= 30 mV | +33.1 / -34.1 mV | slow_cold | trim |
-| Trim search step | <= 1.5 mV | 1.18 mV | fast_hot | trim |
-| Smallest trim half step at the carries | >= 0 mV | 0.52 mV | slow_cold | trim |
-| Comparator offset, 32 samples | <= 6 mV | 4.03 mV | fast_hot | offset |
-| Comparator decision time | <= 100 ns | 5.3 ns | slow_hot | comparator |
-| Comparator input noise (estimate from .noise) | <= 200 uV | 95.5 uV | fast_hot | comparator |
-| VDD-good threshold, rising / falling | 2.7 to 2.9 V | 2.843 to 2.856 / 2.754 to 2.764 V | | monitor |
-| VDDL threshold of CLAMP | 0.6 to 0.95 V | 0.753 to 0.862 V | | monitor |
-| Level shifter at mos_sf, 3.6 V, VDDL 1.08 V, -40 C, 4 samples | <= 100 ns | 7.3 ns | | shifter_corner |
-| Failed checks of the logic testbench | 0 | 0 | | logic |
-| Unknown output bits after reset | 0 | 0 | | logic |
-| Setup / hold slack at slow and fast, 5 % derate, 1 MHz | >= 0 ns | 19.5 / 0.112 ns | | flow |
-| Violations after detailed routing | 0 | 0 | | flow |
+| Boundary DNL at VOUT, worst of 31 | <= 0.5 LSB | 0.066 LSB | fast_hot | dnl |
+| Model against transistors, worst boundary DNL | <= 0.1 LSB | 0.013 LSB | slow_hot | model |
+| INL, codes 32 to 1023, 99.7th percentile of 1000 draws (stretch) | <= 1 LSB | 0.854 LSB | fast_hot | model |
+| Midscale error after calibration, 32 samples | <= 3 LSB | 0.762 LSB | slow_hot sample 1 | calibration |
+| Midscale error before calibration, same samples | printed | -7.21 to 2.70 LSB | | calibration |
+| Highest VOUT from PWREN to ready, 32 samples | <= 1.25 V | 1.226 V | slow_hot sample 1 | calibration |
+| Enable to calibrated, settled output | <= 60 us | 46.6 us | slow_cold | channel |
+| Highest VOUT from EN to the end of calibration | <= 1.25 V | 1.202 V | fast_hot | channel |
+| Phase margin, 10 to 200 pF | >= 50 deg | 59.0 deg | fast_hot, 200 pF | loop |
+| Phase margin at VOUT 0.075, 1.2 and 2.4 V | >= 50 deg | 56.0 deg | fast_hot, 200 pF, 0.075 V | loop |
+| Output noise, 10 Hz to 100 kHz, code 528 | <= 150 uV | 77.7 uV | slow_cold | noise |
+| Supply plus reference current, code 1023 | <= 300 uA | 168.0 uA | typical only | supply |
+| Rejection from VDD at 1 kHz, code 528 | >= 60 dB | 67.1 dB | slow_cold | op |
+| Rejection from VDD at 100 kHz, code 528 | >= 40 dB | 43.8 dB | slow_cold | op |
+| VOUT ripple, 100 mV peak to peak of 100 kHz on VDD (stretch) | <= 1 mV | 0.65 mV | slow_cold | op |
+| Operating point against a power-up transient | <= 0.5 LSB | 0.0075 LSB | slow_cold | op |
+| VOUT from the powered-down operating point | within 10 mV of VSS | 0.0022 mV | fast_hot | op |
+| Trim range up and down from code 64 | >= 30 mV | +32.1 / -33.2 mV | slow_cold | trim |
+| Comparator offset, 32 samples | <= 6 mV | 4.03 mV | fast_hot sample 3 | offset |
 
-Since that run every node of the channel has a DC path with PWREN low, and
-rshunt has left the sign-off options, so the operating point needs no help.
-The decks run on KLU where it gives the same figures, and the model bench
-compares with a short transistor deck of its own. The CI run of commit
-b0a86c6 (2026-12-21, clean clone, empty HOME) met every row but three: two
-calibration samples gave no value, and neither did the trim bench at
-typical, because their operating points fell back with KLU to a transient
-that failed. The calibration and trim decks are on Sparse since commit
-cd92284. The new row for VOUT powered down comes from `signoff sim
-signoff/regtap.toml op --corner fast_hot` on the present netlists, which
-also gave 0.00019 LSB for the operating point against the transient
-(schematic with the extracted string). The other rows above are the release
-run's until the next full run replaces them.
+Against the release run of commit d0303b0 the midscale error after
+calibration grew from 0.370 to 0.762 LSB (slow_hot sample 1), still inside
+its 3 LSB, with the new compensation, the cascoded bias and the reset at
+code 0 all in between; which of them moved it has not been run apart. The
+trim range at slow_cold fell from 33.1 / 34.1 to 32.1 / 33.2 mV, because the
+cascoded bias gives slow_cold 3 % less current. The supply current rose from
+165.9 to 168.0 uA with the bias block's cascode branch.
 
 The drawn string is clean in DRC and matches its schematic in LVS (194
 devices, 45 ports), and it measures 178.75 x 73.10 um with 1.32 pF of
