@@ -15,7 +15,7 @@ rlog vddl_src vddl 10
 cdecvdd vdd 0 10p
 cdecvddl vddl 0 10p
 
-* sink 5 uA from ibias, as the bias block does
+* sink an ideal 5 uA from ibias
 iref 0 sinkref 5u
 xnref sinkref sinkref 0 0 sg13_hv_nmos w=2u l=2u
 xnsink ibias sinkref 0 0 sg13_hv_nmos w=2u l=2u

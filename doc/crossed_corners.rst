@@ -129,8 +129,8 @@ Where each testbench runs
    * - comparator
      - ``comparator``, ``offset``
      - the six MOS and supply corners
-     - resistor crossings: the comparator has no resistor and its testbench
-       sinks an ideal 5 uA
+     - resistor crossings: its bias current comes from the bias block's
+       rppd, and its resistor crossings are not run
    * - level shifter
      - ``shifter``
      - the six MOS and supply corners

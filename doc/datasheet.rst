@@ -378,6 +378,10 @@ CI prints after every run.
 - A few operating points of the channel's own benches converge only
   through ngspice's transient fallback under KLU (``op_fallback``). The op
   bench finds both operating points at every corner with the fallback off.
+- The comparator rows are taken with an ideal 5 uA bias sink. With the bias
+  block's own current the preamp's input pair leaves saturation at slow_hot
+  and the input-noise row fails there, while the calibration's midscale row
+  still holds.
 - The table in `Electrical characteristics`_, the curves and the
   supply-rejection section come from the CI run of 5ad0390 (see `Curves`_
   for the rejection curve). The prose figures of the other sections are the

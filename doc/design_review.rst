@@ -357,6 +357,12 @@ documents, with runs at one corner each. Rows marked open are listed in
        channel.
      - shifter bench at four corners, shifter_corner, string bench at
        typical and channel bench at typical, each run once on the change
+   * - B9
+     - The comparator's rows hold on the testbenches' ideal 5 uA sink. On the
+       bias block's current its input pair is in triode at slow_hot.
+     - medium
+     - Open: the rows name the ideal sink.
+     - ``comparator_bias`` in ``signoff/pending``
 
 Review of the plan for supply rejection and power-down
 ------------------------------------------------------

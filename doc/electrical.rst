@@ -244,21 +244,21 @@ From the CI run of commit 5ad0390 on a clean clone with an empty HOME (2026-12-2
      - 0.599
      - mV
      - schematic, extracted string
-   * - magnitude of the comparator input offset in every mismatch sample, which the swapped searches cancel; 6 mV is over 3.5 sigma of the first cut
+   * - magnitude of the comparator input offset in every mismatch sample, with an ideal 5 uA bias sink, which the swapped searches cancel; 6 mV is over 3.5 sigma of the first cut
      - <= 6
      - 0.02441
      -
      - 4.028
      - mV
      - schematic
-   * - strobe to CMPOUT on VDDL at 10 mV and at under 0.1 mV of overdrive; the logic reads CMPOUT a whole cycle later
+   * - strobe to CMPOUT on VDDL at 10 mV and at under 0.1 mV of overdrive, with an ideal 5 uA bias sink; the logic reads CMPOUT a whole cycle later
      - <= 100
      - 2.38
      - 2.426
      - 5.274
      - ns
      - schematic
-   * - input-referred preamp noise from .noise, an estimate for a clocked circuit; under 40 % of a half trim step at VOUT
+   * - input-referred preamp noise from .noise with an ideal 5 uA bias sink, an estimate for a clocked circuit; under 40 % of a half trim step at VOUT
      - <= 200
      - 69.49
      - 80.81

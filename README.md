@@ -128,7 +128,7 @@ every row from the same run.
 | Operating point against a power-up transient | <= 0.5 LSB | 0.0075 LSB | slow_cold | op |
 | VOUT from the powered-down operating point | within 10 mV of VSS | 0.0022 mV | fast_hot | op |
 | Trim range up and down from code 64 | >= 30 mV | +32.1 / -33.2 mV | slow_cold | trim |
-| Comparator offset, 32 samples | <= 6 mV | 4.03 mV | fast_hot sample 3 | offset |
+| Comparator offset, 32 samples, with an ideal 5 uA bias sink | <= 6 mV | 4.03 mV | fast_hot sample 3 | offset |
 
 Against the release run of commit d0303b0 the midscale error after
 calibration grew from 0.370 to 0.762 LSB (slow_hot sample 1), still inside
