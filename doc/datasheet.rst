@@ -371,7 +371,9 @@ CI prints after every run.
   against 30 mV. At two other crossed corners the dnl and comparator
   testbenches stop with a time step too small (``doc/crossed_corners.rst``).
 - The whole sign-off took 272.0 CPU minutes in the CI run of commit
-  5ad0390, against its budget of 180 (``doc/signoff_cost.rst``).
+  5ad0390, against its budget of 180, and 171.6 in the CI run of 0b07410 on
+  an idle machine with the same testbenches but for comment lines and one
+  fault (``doc/signoff_cost.rst``).
 - The headroom of the buffer's signal path is not yet held by a row. At
   fast_hot and code 32 the PMOS cascode had 8 mV of Vds - Vdsat in a scratch
   run before the supply-rejection changes (``doc/failures.rst``).

@@ -285,8 +285,8 @@ documents, with runs at one corner each. Rows marked open are listed in
        calibration deck stopped in 12 of its 32 samples, so no tolerance is
        loosened. On Sparse a slow_cold calibration sample took over an
        hour, so the calibration and trim decks stay on KLU. The CI run of
-       5ad0390 took 272.0 CPU minutes, so the sign-off stays over its budget
-       (open).
+       5ad0390 took 272.0 CPU minutes and that of 0b07410, on an idle
+       machine, 171.6, so the budget is not held on every machine (open).
      - CPU lines of ``.ci/run``, recorded in ``doc/signoff_cost.rst``
    * - B2
      - The channel's operating point converged only with 1 Tohm on every

@@ -483,6 +483,15 @@ Low preamp gain and high noise
    inversion, 0.5/10 loads and 150 fF of MIM on each preamp output give a gain
    of 7.8 and 70 to 96 uV over the corners.
 
+Preamp in triode on the bias block's current
+   The comparator's rows are taken with an ideal 5 uA sink. With the bias
+   block's icmp sink at slow_hot (7.96 uA), the tail sits at 2.256 V and the
+   0.5/10 loads pull pa up to 2.194 V, so the 20/1 pair has 62 mV from
+   source to drain. The preamp gain falls to 0.55 and the input noise rises
+   to 504 uV against 200 uV (a deck of the comparator and bias schematics at
+   slow_hot, not committed). Not fixed: the calibration's midscale row still
+   holds, and ``comparator_bias`` stays in ``signoff/pending``.
+
 MIM capacitors read as plain capacitors
    Instances named ``cpa`` and ``cdly`` were read by ngspice as C elements
    with an unknown parameter. They were renamed with an ``x`` prefix.

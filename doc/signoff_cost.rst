@@ -142,3 +142,140 @@ while the time-step stops named vref_in have no cause
      -
      -
      - 324.3
+
+A later run
+-----------
+
+The CI run of 2026-12-22 on a clean clone of commit 0b07410 with an empty
+HOME, on an 8-core machine with nothing else running, ended in
+``SIGNOFF PASS`` on both configurations. Its decks differ from those of
+5ad0390 in one curve output of the op bench, the fault
+``compensation_on_pb`` (5.5 minutes here) and comment lines, and from those
+of 29b79a5, whose CI run gave 267.2 CPU minutes, in two comment lines only.
+Its ``== cpu`` lines gave
+
+.. code-block:: text
+
+   == cpu signoff/regtap.toml: 168.0 CPU minutes, 23.5 minutes of wall time
+   == cpu signoff/string_dac.toml: 3.6 CPU minutes, 0.7 minutes of wall time
+
+Total 171.6 CPU minutes, 8.4 minutes under the budget of 180. The
+calibration deck took 87.7 minutes, 2.7 a sample, against 5.2 in the run of
+5ad0390 on the same deck, so the difference comes from the machine and its
+load and not from the design. Which of the two it was has not been run
+apart. The sign-off therefore meets its budget on one machine and not on
+another, and ``signoff_cost`` stays open. The bench table below was made by
+``scripts/signoff_cost.py`` from that run's folders, and its runs add up to
+172.4 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Run minutes
+   * - regtap
+     - calibration
+     - 32
+     - 87.7
+   * - regtap
+     - channel
+     - 4
+     - 14.0
+   * - regtap
+     - comparator
+     - 4
+     - 0.7
+   * - regtap
+     - dnl
+     - 4
+     - 21.3
+   * - regtap
+     - fault buffer_compensation
+     - 12
+     - 0.4
+   * - regtap
+     - fault calibration_average_low
+     - 1
+     - 0.0
+   * - regtap
+     - fault compensation_on_pb
+     - 4
+     - 5.5
+   * - regtap
+     - fault select_shifter_on_vddl
+     - 4
+     - 0.1
+   * - regtap
+     - flow
+     - 1
+     - 2.8
+   * - regtap
+     - logic
+     - 1
+     - 0.0
+   * - regtap
+     - loop
+     - 36
+     - 1.0
+   * - regtap
+     - model
+     - 4
+     - 5.3
+   * - regtap
+     - monitor
+     - 4
+     - 1.4
+   * - regtap
+     - noise
+     - 4
+     - 6.4
+   * - regtap
+     - offset
+     - 32
+     - 8.4
+   * - regtap
+     - op
+     - 4
+     - 5.4
+   * - regtap
+     - settle
+     - 4
+     - 2.7
+   * - regtap
+     - shifter_corner
+     - 4
+     - 0.1
+   * - regtap
+     - startup
+     - 5
+     - 1.0
+   * - regtap
+     - supply
+     - 1
+     - 0.2
+   * - regtap
+     - trim
+     - 4
+     - 4.2
+   * - string_dac
+     - drc check
+     - 1
+     - 0.2
+   * - string_dac
+     - lvs check
+     - 1
+     - 0.0
+   * - string_dac
+     - pex check
+     - 1
+     - 0.0
+   * - string_dac
+     - string
+     - 16
+     - 3.5
+   * - total
+     -
+     -
+     - 172.4
